@@ -3,7 +3,7 @@
 * beta multiplier, XM2 four times XM1, gm of XM1 near 1/R1
 * lvt both ways keeps vgs plus vsg under 1.62 V cold
 XM1 NG NG VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2 PG NG NS VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XM2 PG NG NS VSSA sky130_fd_pr__nfet_01v8_lvt w=8 l=4 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * about 14 kOhm for 5 uA
 XR1 NS VSSA VSSA sky130_fd_pr__res_high_po w=1 l=44
 * long pmos for supply rejection

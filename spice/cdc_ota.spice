@@ -1,13 +1,13 @@
 .subckt cdc_ota VDDA VSSA INP INN OUT IBIAS
 
 * sinks in units of w=10 l=8 at IBIAS/4, long for output resistance
-XMB IBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB IBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * tail, 20 uA
-XMT TAIL BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMT TAIL BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * second stage, 35 uA, twice the pair's share of the tail, for a second pole well above the crossover
-XM7 OUT BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM7 OUT BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=28 mult=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode bias, 2.5 uA
-XM8 PC BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XM8 PC BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * reference noise filter, the sink gates are its capacitor
 XRF IBIAS BG VSSA sky130_fd_pr__res_high_po w=1 l=75

@@ -14,10 +14,4 @@ XS4 rsum SCP SVG S4SVG VDDA VSSA cdc_steersw
 XS2 SVG SCP VCM S2ON VDDA VSSA cdc_tsw
 XS3 SOUT SCP S3ON VDDA VSSA cdc_rstsw
 
-* wire estimates
-Cw1 SVG VSSA 10f
-Cw2 SCP VSSA 10f
-Cw3 SOUT VSSA 15f
-Cw4 rfar VSSA 3f
-Cw5 rsum VSSA 3f
 .ends

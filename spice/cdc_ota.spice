@@ -45,9 +45,4 @@ XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * nulling resistor, about 13 kOhm, above 1/gm of XM6 so that the zero lies in the left half plane near the crossover
 XRZ D2 CZ VSSA sky130_fd_pr__res_high_po w=1 l=40
 
-* wire estimates
-Cw1 D2 VSSA 10f
-Cw2 OUT VSSA 10f
-Cw3 TAIL VSSA 5f
-Cw4 VC VSSA 5f
 .ends cdc_ota

@@ -52,9 +52,4 @@ XSN1P VREFN ennb OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74
 XSC1N VCM enc OUT VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSC1P VCM encb OUT VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-Cw1 OUT VSSA 3f
-Cw2 enp VSSA 1f
-Cw3 enn VSSA 1f
-Cw4 enc VSSA 1f
 .ends

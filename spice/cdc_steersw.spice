@@ -10,7 +10,4 @@ XSCP R TOSVG SCP VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=
 XSVN R TOSVG SVG VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSVP R tscp SVG VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-Cw1 R VSSA 2f
-Cw2 tscp VSSA 1f
 .ends

@@ -15,7 +15,4 @@ XS2P mid enb B B sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 
 XH1N mid enb VCM VSSA sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XH1P mid EN VCM VDDA sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* wire estimates
-Cw1 mid VSSA 1f
-Cw2 enb VSSA 1f
 .ends

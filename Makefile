@@ -58,7 +58,7 @@ signoff:
 
 # one conversion at typical, Kx = +0.25
 convert: rtl
-	signoff sim signoff/impcdc.toml demo --corner tt
+	signoff sim signoff/impcdc.toml demo --corner tt --samples 0
 
 # production trim on transistors at typical, recorded in doc/trim_typical.txt
 trim: rtl

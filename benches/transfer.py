@@ -11,10 +11,19 @@ result = production.trim_on_transistors(cg=CG)
 print(f"trim_gain = {result.trim_gain}")
 print(f"trim_offset = {result.trim_offset}")
 
-flagged = []
+flagged, fractions = [], []
 for kx, conversion in zip(POINTS, production.convert(POINTS, CG, result, "point")):
-    print(f"code_{'m' if kx < 0 else 'p'}{abs(kx) * 100:03.0f} = {conversion.code}")
+    name = f"{'m' if kx < 0 else 'p'}{abs(kx) * 100:03.0f}"
+    print(f"code_{name} = {conversion.code}")
+    print(f"fractional_code_{name} = {conversion.fraction:.3f}")
     print(f"error_lsb = {conversion.code - 256 * kx:g}")
     flagged += [kx] * conversion.err
+    fractions.append(conversion.fraction)
 if flagged:
     sys.exit(f"conversions at Kx = {flagged} ended with ERR")
+
+# second difference of the fractional codes: Kx = -0.5 against the line through 0 and +0.5
+bend = fractions[0] + fractions[2] - 2 * fractions[1]
+if bend != bend:
+    sys.exit("a conversion gave no crossing time, so the bend can't be told")
+print(f"bend_lsb = {bend:.3f}")

@@ -2,14 +2,19 @@
 
 from . import converter, trim
 
-READ_STATES = (0.0, 0.5)
-READ_GAINS = (0, 190, 191)
+# states at both ends of the range, so that Kx = 0 lies between them and no error is extrapolated
+READ_STATES = (-0.5, 0.5)
+# two T1 lengths a clock apart at each end move N2 by half a count at both states, which gives the
+# fit sub-count resolution from noiseless codes
+READ_GAINS = (0, 2, 188, 190)
+# the preset during the readings keeps every code clear of saturation (about -218 to +180)
+READ_OFFSET = 40
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
 
 def trim_on_transistors(cg, prefix="read"):
-    setups = [converter.Setup(converter.Sensor(kx, cg=cg), trim_gain=gain) for kx in READ_STATES for gain in READ_GAINS]
+    setups = [converter.Setup(converter.Sensor(kx, cg=cg), trim_gain=gain, trim_offset=READ_OFFSET) for kx in READ_STATES for gain in READ_GAINS]
     results = converter.simulate(setups, prefix, temp=TRIM_TEMP, vdd=TRIM_VDD)
     rows = ["kx,trim_gain,trim_offset,code,err"]
     for setup, (conversion,) in zip(setups, results):

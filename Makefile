@@ -10,7 +10,7 @@ RTL_BUILD := build/rtl
 RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
 
-.PHONY: all test pytest signoff convert trim rtl rtl-test logic-power
+.PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power
 
 all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v
 
@@ -67,3 +67,7 @@ trim: rtl
 	{ echo "make trim: signoff sim signoff/impcdc.toml trim --corner tt (schematic)"; cat build/trim.log; \
 	  echo; echo "codes read"; cat build/trim/spec/trim/tt/codes.csv; \
 	  echo; echo "trim result"; cat build/trim/spec/trim/tt/trim.txt; } > doc/trim_typical.txt
+
+# block benches and trimmed conversions at the crossings of the ranges, recorded in doc/crossings.txt
+crossings: rtl
+	IMPCDC_JOBS=3 python3 scripts/crossings.py --jobs 2

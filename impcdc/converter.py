@@ -117,7 +117,9 @@ def body(setup, name):
     # ngspice caps its internal step at the print step unless told otherwise; 4 ns ran fastest here.
     # Device bypass is left off: it ran 30% faster but made the ramps' slopes wander by 10%.
     # A single conversion stops once its result is recorded; the stop time is only a time-out.
+    # KLU cut a 302 s reading at tt to 264 s with the same code and a fractional code 0.0006 count apart
     lines += [
+        ".options klu",
         "",
         ".control",
         "set wr_singlescale",

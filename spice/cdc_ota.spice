@@ -29,9 +29,12 @@ XM10 VC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58
 * narrow and long, vgs about 0.25 V above the cascodes
 XM11 VC VC TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* mirror load, low overdrive for headroom cold, large area against offset drift
-XM3 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XM4 D2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=36 l=6 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* mirror load, low overdrive for headroom cold
+* Its threshold mismatch reaches the input through gm3/gm1, which rises about 7% from 27 C, 1.8 V to
+* -40 C, 1.62 V, so the offset drift falls as 1/l at a given overdrive. l=12 holds every seed to the
+* 60 uV share, where l=6 drifted up to 79 uV. The gate puts the mirror pole near 1.8 MHz on D1 (tt).
+XM3 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=72 l=12 ad=20.88 as=20.88 pd=144.58 ps=144.58
+XM4 D2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=72 l=12 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
 * second stage at four times the mirror's W/L for four times its current, so that D2 sits at D1
 * It is shorter than the mirror to keep its gate capacitance off the second pole; the systematic

@@ -154,3 +154,102 @@ leaves them out (its report says so) and they run by hand with ``signoff sim``. 
 that followed, on the commit that made this change (``.ci/run`` on a clean clone, schematic), the
 least preamp headroom was 137.3 mV at ss_cold and the least preamp gain 12.7 at ff_hot, against
 187 mV at ff_hot and 13.1 at ff_hot on the stand-in.
+
+Offset drift of the OTA in mismatch seeds
+-----------------------------------------
+
+The summing node's error budget allows the OTA offset to drift by 60 uV over supply and temperature,
+because through SVG's offset from VCM the two reference currents differ, and a change of the offset
+after trim moves the gain by about 3 LSB per mV at Kx = -0.5. The OTA offset bench
+(``benches/ota_offset.sp``) runs cdc_bias into cdc_ota as a follower, as in reset, with the preamp's
+reference diode on the bias's other output, VCM through the pin's 1 kOhm and 18 pF, SOUT back to SVG
+through 2 kOhm for the closed switches, and 1 pF pads. Each sample measures its offset at 27 C and
+1.8 V, then at -40 C, 1.62 V and at 85 C, 1.98 V after ``reset``, and its row holds the larger
+change to 60 uV in each of 20 seeds. The conditions set inside the deck give the same figures as
+separate runs: the offset at -40 C, 1.62 V without mismatch reads 2.289 uV here and in the
+ota_headroom bench, and samples 1 to 3 of a run with ``--at temp=-40 --at vdd=1.62`` read exactly
+the cold offsets of the same samples at 27 C.
+
+With the mirror at w=36 l=6, two of the 20 seeds drifted more than 60 uV: seed 10 (-1700 uV at
+27 C) by -79.4 uV at -40 C, 1.62 V, and seed 1 (+874 uV) by +62.5 uV (``signoff sim
+signoff/impcdc.toml ota_offset --corner tt --samples 20``, schematic). Without mismatch the pair's gm
+moved only from 184.6 to 178.1 uS (a scratch copy of the bench that printed the devices' gm, run
+with ``--schematic``). The kit's mismatch is a threshold shift alone, so the pair's own shift
+reaches the input one to one at every temperature. The mirror's shift reaches it through gm3/gm1,
+which rose from 0.365 to 0.392 cold, because the mirror works in strong inversion and the pair in
+weak inversion. At a given current this term scales as 1/L of the mirror, whatever its W. The drift
+is therefore not in proportion to the offset, most of which is the pair's: seed 3 (-1507 uV)
+drifted by 7.4 uV.
+
+The seeds named in the design review's findings on the first cut (seed 5 at -936 uV drifting -71.4 uV, seed 3 by
++62.1 uV) are not reproduced here. The kit draws each device's shift in netlist order, so a seed
+number is a different die in every deck: moving the preamp's reference diode below the OTA in this
+deck took seed 3 from -1507 uV to -301 uV. The spread is alike, with drifts of -79.4 uV and
++62.5 uV at the extremes here.
+
+Mirror sizes tried, each with XM6 at four times the mirror's W/L, are listed below. Drift is the
+worst of seeds 1 to 20 and of a second draw (``--seed 2``) of the ota_offset bench, headroom is the
+ota_headroom row at ss_cold, phase margin the stability row at ff_hot, and the mirror pole the -3 dB
+point of D1 in an open-loop copy of the ota_headroom bench at tt (a scratch run, not kept).
+
+=========  ========  ====================  ==================  =================  ====================  ===============
+Mirror     XM6       Drift, seeds 1 to 20  Drift, second draw  Headroom, ss_cold  Phase margin, ff_hot  Mirror pole, tt
+=========  ========  ====================  ==================  =================  ====================  ===============
+w=36 l=6   w=48 l=2  79.4 uV               62.0 uV             172.3 mV           68.3 deg              7.05 MHz
+w=54 l=9   w=48 l=2  55.3 uV               44.0 uV             not run            not run               not run
+w=60 l=10  w=48 l=2  50.1 uV               39.3 uV             not run            not run               not run
+w=36 l=12  w=24 l=2  44.3 uV               34.6 uV             99.0 mV            68.5 deg              not run
+w=48 l=12  w=32 l=2  43.9 uV               34.0 uV             131.1 mV           72.4 deg              2.31 MHz
+w=72 l=12  w=48 l=2  42.2 uV               32.3 uV             170.8 mV           76.8 deg              1.84 MHz
+=========  ========  ====================  ==================  =================  ====================  ===============
+
+The mirror is now w=72 l=12, whose overdrive, and with it every operating point, is that of the old
+mirror, and XM6 is unchanged. Every seed now holds: the worst is seed 10 at -42.2 uV, and the hot
+drift is at most 20.8 uV. The OTA's other rows before and after the change (``signoff sim
+signoff/impcdc.toml ota_headroom``, ``stability`` and ``noise`` at each corner, and ota_headroom at
+tt with ``--at temp=-40 --at vdd=1.62``, schematic):
+
+=====================  ==============  ==============  ==============  =================
+Row, before and after  tt              ss_cold         ff_hot          tt, -40 C, 1.62 V
+=====================  ==============  ==============  ==============  =================
+ota_headroom, mV       239.97, 239.92  172.30, 170.83  270.78, 270.78  179.53, 179.48
+ota_gain, dB           95.21, 97.59    96.10, 98.22    88.53, 91.12    96.34, 98.51
+ota_psrr, dB           107.39, 110.96  104.26, 108.15  104.30, 107.64  106.74, 111.08
+phase_margin, deg      73.97, 78.68    82.71, 75.30    68.28, 76.77    not run
+noise, LSB             0.197, 0.206    0.166, 0.172    0.254, 0.267    not run
+=====================  ==============  ==============  ==============  =================
+
+The larger gate moves the mirror pole on D1 from 7.05 to 1.84 MHz at tt (8.68 to 2.25 MHz at
+ss_cold, 6.50 to 1.68 MHz at ff_hot). Above it half of the pair's signal current is lost, so the
+loop crossovers at tt fall by 35 to 45%, for example from 7.88 to 4.29 MHz with S2 closed at Kx = +0.5
+and Cg = 0 at tt, and from 3.48 to 2.25 MHz with S2 open at Kx = -0.5 and Cg = 1 pF. The lag of
+a slow ramp depends on gm1/Cc below the pole and does not change, but every step of the fine
+autozero settles more slowly.
+
+Reach of the coarse autozero
+----------------------------
+
+The coarse autozero starts from the reset level, SOUT = VCM plus the OTA offset, and ramps SOUT
+through R into C1 until the comparator trips at VCM plus its own offset. It must get there within
+AUTOZERO_LIMIT (128 clocks). The autozero reach bench (``benches/autozero_reach.sp``) feeds cdc_ota,
+as a follower, and cdc_comp, which compares SOUT with VCM, from one cdc_bias, so both offsets
+belong to one die. The comparator's trip point is found by bisection on a static input, 12 steps
+over 60 mV, each a 64 ns transient read at its fourth decision, so it holds neither the preamp's lag
+nor hysteresis. In seeds 1 and 3 a ramp of 2 mV/us each way on the same die, in scratch copies of
+the run deck, gave the mean of its two trip points within 25 uV of the bisection.
+
+The slowest ramp has 250 mV less the OTA offset across R at its largest, with the pin's 1 kOhm and
+S1's 1 kOhm, into C1 at Kx = +0.5 with its 0.2 pF stray (6.2 pF). R is largest with res high at
+85 C, 2.8526 MOhm (``signoff sim signoff/impcdc.toml rint --corner ss_cold --at temp=-40,27,85``,
+schematic), so the ramp is 441.4 uV a clock with no offset and 128 clocks reach 56.5 mV. The row
+holds the clocks that each seed's OTA offset less its comparator trip point needs to 64, half of
+AUTOZERO_LIMIT. In 20 seeds the worst, seed 3, needs 13.3 clocks for 5.87 mV, nearly all of it the
+comparator's (``signoff sim signoff/impcdc.toml autozero_reach --corner tt --samples 20``,
+schematic). Over the 20 seeds the comparator's trip point has a spread of 2.74 mV rms against
+0.69 mV for the OTA offset.
+
+The first version of the bench ramped SOUT through the trip point at 5 mV/us with the time step
+capped at 0.5 ns. At that step the latch's 3 ns evaluations came out at random, and CMP read high
+with SOUT 2.7 mV (45 mV at the preamp's output) below the trip point. At a 0.1 ns cap the decisions
+were steady over 300 ns. The bench now takes every decision at 20 ps, and the bisection costs 32 s
+a sample, against 104 s for that first version with its dc sweep.

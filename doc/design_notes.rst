@@ -224,7 +224,10 @@ ss_cold, 6.50 to 1.68 MHz at ff_hot). Above it half of the pair's signal current
 loop crossovers at tt fall by 35 to 45%, for example from 7.88 to 4.29 MHz with S2 closed at Kx = +0.5
 and Cg = 0 at tt, and from 3.48 to 2.25 MHz with S2 open at Kx = -0.5 and Cg = 1 pF. The lag of
 a slow ramp depends on gm1/Cc below the pole and does not change, but every step of the fine
-autozero settles more slowly.
+autozero settles more slowly. After the change the demo conversion under 4 mismatch samples at tt
+ended with ERR low in all four, with codes 49, 47, 47 and 48, and two coarse autozeros ramped up
+(``signoff sim signoff/impcdc.toml demo --corner tt --samples 4``, schematic). The trim, transfer,
+conversion and current benches were not run after the change.
 
 Reach of the coarse autozero
 ----------------------------

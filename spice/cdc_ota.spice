@@ -2,10 +2,10 @@
 
 * sinks in units of w=10 l=8 at IBIAS/4, long for output resistance
 XMB IBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* tail, 20 uA
-XMT TAIL BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=16 mult=16 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* second stage, 35 uA, twice the pair's share of the tail, for a second pole well above the crossover
-XM7 OUT BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=28 mult=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* tail, 30 uA: the pair's gm sets the loop's lag on the T2 ramp, which bends the transfer
+XMT TAIL BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=24 mult=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* second stage, 55 uA, four times each side of the pair, for a second pole well above the crossover
+XM7 OUT BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=44 mult=44 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * cascode bias, 2.5 uA
 XM8 PC BG VSSA VSSA sky130_fd_pr__nfet_01v8 w=10 l=8 m=2 mult=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -23,7 +23,7 @@ XMC2 D2 VC S2 VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=80.58
 
 * cascode bias
 * XM11 stands on the tail, so the pair keeps its vds at every corner and input level.
-* Its current enters the tail and leaves the pair 17.5 uA.
+* Its current enters the tail and leaves the pair 27.5 uA.
 XM9 PC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM10 VC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * narrow and long, vgs about 0.25 V above the cascodes
@@ -38,11 +38,11 @@ XM4 D2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=36 l=6 ad=10.44 as=10.44 pd=72
 * offset stays under 40 uV (ota_headroom bench, every corner).
 XM6 OUT D2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
-* miller capacitor, 3.6 pF: the loop's lag on the T2 ramp is 1/(F gm1/Cc), and the phase margin
-* stays above 65 degrees at ff_hot
+* miller capacitor, 3.6 pF: the loop's lag on the T2 ramp is 1/(F gm1/Cc)
 XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* nulling resistor, about 13 kOhm, above 1/gm of XM6 so that the zero lies in the left half plane near the crossover
-XRZ D2 CZ VSSA sky130_fd_pr__res_high_po w=1 l=40
+* nulling resistor, about 10 kOhm, above 1/gm of XM6 so that the zero lies in the left half plane near the crossover
+* A longer one flattens the gain above the zero and pushes the crossover out: l=36 left 58 degrees at ff_hot.
+XRZ D2 CZ VSSA sky130_fd_pr__res_high_po w=1 l=30
 
 .ends cdc_ota

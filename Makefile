@@ -10,9 +10,9 @@ RTL_BUILD := build/rtl
 RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
 
-.PHONY: all test pytest signoff convert trim rtl rtl-test logic-power
+.PHONY: all test pytest signoff convert trim rtl rtl-test logic-power layout
 
-all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v
+all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v layout
 
 # control logic
 rtl: $(RTL_BUILD)/cdc_ctrl_cosim.vvp
@@ -24,6 +24,16 @@ $(RTL_BUILD)/cdc_ctrl_cosim.vvp: rtl/cdc_ctrl_cosim.sv rtl/cdc_ctrl.sv
 $(RTL_BUILD)/cdc_ctrl.syn.v: rtl/cdc_ctrl.sv scripts/cdc_ctrl_synth.tcl
 	@mkdir -p $(@D)
 	yosys -q -l $(RTL_BUILD)/cdc_ctrl_synth.log -c scripts/cdc_ctrl_synth.tcl
+
+# integrator core layout; magic exits 0 on a script error, so the GDS is the test
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/cdc_intcore.gds
+
+build/layout/cdc_intcore.gds: layout/cdc_intcore.tcl
+	@mkdir -p build
+	$(MAGIC) layout/cdc_intcore.tcl < /dev/null > build/layout.log 2>&1
+	@test -s $@ || { tail -5 build/layout.log; exit 1; }
 
 # logic tests, on the RTL and on the synthesised netlist
 $(RTL_BUILD)/%.rtl.vvp: tests/rtl/%.sv rtl/cdc_ctrl.sv $(TEST_MODELS)

@@ -10,6 +10,7 @@ Integrator loop gain with sensor and pads, all S2, Kx and Cg cases
 
 Vdd VDDA 0 {vdd}
 
+.include ../spice/cdc_bias.spice
 .include ../spice/cdc_intcore.spice
 
 .subckt loopcase VDDA SOUT C1T s2on=1 kx=0.5 cg=0

@@ -83,7 +83,8 @@ array set size {
     s4.XSVP   {plvt  2    0.35 1}
 }
 
-# connections: gate, drain, source (resistors: top, bottom); sources face down, so the plates' nets sit there
+# connections: gate, drain, source (resistors: top, bottom); sources face down, so the plates' nets
+# and R's far end sit there
 array set nets {
     ota.XMB   {IBIAS IBIAS VSSA}
     ota.XMT   {ota_bg ota_tail VSSA}
@@ -137,11 +138,11 @@ array set nets {
     s1.XMC6P  {s1_late s1_encb VDDA}
     s1.XMC7N  {s1_encb s1_enc VSSA}
     s1.XMC7P  {s1_encb s1_enc VDDA}
-    s1.XSP1N  {s1_enp rfar VREFP}
+    s1.XSP1N  {s1_enp VREFP rfar}
     s1.XSP1P  {s1_enpb rfar VREFP}
-    s1.XSN1N  {s1_enn rfar VREFN}
+    s1.XSN1N  {s1_enn VREFN rfar}
     s1.XSN1P  {s1_ennb rfar VREFN}
-    s1.XSC1N  {s1_enc rfar VCM}
+    s1.XSC1N  {s1_enc VCM rfar}
     s1.XSC1P  {s1_encb rfar VCM}
     s2.XMIN   {S2ON s2_enb VSSA}
     s2.XMIP   {S2ON s2_enb VDDA}
@@ -163,22 +164,26 @@ array set nets {
     s4.XSVP   {s4_tscp rsum SVG}
 }
 
-# rows from the bottom; a group is {ring body members}, ring p (substrate tap), n (well tap) or none
+# rows from the bottom; a group is {ring body members ?flip?}, ring p (substrate tap), n (well tap) or none,
+# and flip mirrors it so that gates and drains face down into the channel below
 # members: a device, or {centroid A B} and {interdigit A B} for the matched pairs, with dummies at the ends
 set rows {
-    {{p VSSA {ota.XM7}}}
-    {{p VSSA {ota.XMB ota.XMT ota.XM8}}}
+    {{p VSSA {{part ota.XM7 1 2}}}}
+    {{p VSSA {{part ota.XM7 2 2}}}}
+    {{p VSSA {ota.XMT}}}
+    {{p VSSA {ota.XMB ota.XM8}}}
     {{n VDDA {{interdigit ota.XM3 ota.XM4} ota.XM6 ota.XM9 ota.XM10}}}
     {{p VSSA {{centroid ota.XM1 ota.XM2}}} {p VSSA {ota.XMC1 ota.XMC2 ota.XM11}}}
     {{p VSSA {s2.XMIN s2.XS1N s2.XS2N s2.XH1N s3.XMIN s3.XSN s4.XMIN s4.XSCN s4.XSVN}}
      {n SVG {s2.XS1P}} {n SCP {s2.XS2P}}
      {n VDDA {s2.XMIP s2.XH1P s3.XMIP s3.XSP s4.XMIP s4.XSCP s4.XSVP}}}
-    {{none - {r.XR ota.XRF ota.XRZ}}}
-    {{none - {ota.XCC}}}
+    {{none - {r.XR}}}
     {{p VSSA {s1.XMD1N s1.XMD2N s1.XMD3N s1.XMD4N s1.XMP1N s1.XMP2N s1.XMP3N s1.XMN1N s1.XMN2N s1.XMN3N
-              s1.XMC1N s1.XMC2N s1.XMC3N s1.XMC4N s1.XMC5N s1.XMC6N s1.XMC7N s1.XSP1N s1.XSN1N s1.XSC1N}}
-     {n VDDA {s1.XMD1P s1.XMD2P s1.XMD3P s1.XMD4P s1.XMP1P s1.XMP2P s1.XMP3P s1.XMN1P s1.XMN2P s1.XMN3P
-              s1.XMC1P s1.XMC2P s1.XMC3P s1.XMC4P s1.XMC5P s1.XMC6P s1.XMC7P s1.XSP1P s1.XSN1P s1.XSC1P}}}
+              s1.XMC1N s1.XMC2N s1.XMC3N s1.XMC4N s1.XMC5N s1.XMC6N s1.XMC7N s1.XSP1N s1.XSN1N s1.XSC1N}}}
+    {{n VDDA {s1.XMD1P s1.XMD2P s1.XMD3P s1.XMD4P s1.XMP1P s1.XMP2P s1.XMP3P s1.XMN1P s1.XMN2P s1.XMN3P
+              s1.XMC1P s1.XMC2P s1.XMC3P s1.XMC4P s1.XMC5P s1.XMC6P s1.XMC7P s1.XSP1P s1.XSN1P s1.XSC1P} flip}}
+    {{none - {ota.XRF ota.XRZ}}}
+    {{none - {ota.XCC}}}
 }
 
 # track order in a channel, bottom up: the plates' nets on top, shielded from the rest by the references and supplies
@@ -193,7 +198,7 @@ set ring_margin 0.8
 set track_pitch 0.8
 set track_width 0.42
 set stub_width 0.38
-set stub_pitch 0.6
+set stub_pitch 0.54
 set channel_margin 1.0
 set trunk_pitch 0.8
 
@@ -302,15 +307,19 @@ proc mos_cell {type w l nf tied} {
     set m1_bottom [expr {$sy1 - 0.06}]
     set x0 [expr {($sx1 + $sx2) / 2}]
 
-    # gate bar and pad
+    # gate bar with a pad at each end
     set gy1 [lindex $gates 0 1]
     set gy2 [lindex $gates 0 3]
     set gy [expr {($gy1 + $gy2) / 2}]
     set gx [expr {$x0 - 0.485}]
-    paint_rect li [expr {$gx - 0.165}] $gy1 [expr {[lindex $gates end 2] + 0.08}] $gy2
-    paint_square li $gx $gy 0.165
-    paint_square mcon $gx $gy 0.085
-    paint_square m1 $gx $gy 0.18
+    set xn [expr {([lindex $strips end 0] + [lindex $strips end 2]) / 2}]
+    set gxr [expr {$xn + 0.485}]
+    paint_rect li [expr {$gx - 0.165}] $gy1 [expr {$gxr + 0.165}] $gy2
+    foreach x [list $gx $gxr] {
+        paint_square li $x $gy 0.165
+        paint_square mcon $x $gy 0.085
+        paint_square m1 $x $gy 0.18
+    }
 
     # source and drain bars
     set dbar1 [expr {$m1_top + 0.14}]
@@ -347,7 +356,7 @@ proc mos_cell {type w l nf tied} {
         set pins [list [list S [expr {$gx}] [expr {$ex2 - 0.2}] [expr {($sbar1 + $sbar2) / 2}] down m1]]
     } else {
         set pins [list \
-            [list G $gx $gx $gy up m1] \
+            [list G $gx $gx $gy up m1 $gxr] \
             [list D [expr {$ox1 + 0.18}] [expr {$ox2 - 0.18}] [expr {($dbar1 + $dbar2) / 2}] up m1] \
             [list S [expr {$ex1 + 0.18}] [expr {$ex2 - 0.18}] [expr {($sbar1 + $sbar2) / 2}] down m1]]
     }
@@ -357,14 +366,15 @@ proc mos_cell {type w l nf tied} {
     return $name
 }
 
-# poly resistor: one segment, or segments in series with a dummy at each end (ends: top pin A... bottom pin)
+# poly resistor laid on its side: one segment, or segments in series with a dummy at each end
 proc res_cell {w l n} {
     global cell_bbox cell_pins
-    set name [string map {. p} "res_w${w}_l${l}_n${n}"]
+    set base [string map {. p} "res_w${w}_l${l}_n${n}"]
+    set name ${base}_side
     if {[info exists cell_bbox($name)]} {return $name}
     set count [expr {$n == 1 ? 1 : $n + 2}]
-    generate $name sky130_fd_pr__res_high_po_0p35 [list w $w l $l nx $count guard 0]
-    set rects [cell_rects $name]
+    generate $base sky130_fd_pr__res_high_po_0p35 [list w $w l $l nx $count guard 0]
+    set rects [cell_rects $base]
     set top {}
     set bottom {}
     foreach r [dict get $rects viali] {
@@ -375,31 +385,44 @@ proc res_cell {w l n} {
     set top [lsort -real -index 0 $top]
     set bottom [lsort -real -index 0 $bottom]
     if {$n == 1} {
-        set pins [list \
-            [list T [lindex $top 0 0] [lindex $top 0 0] [lindex $top 0 1] up m1] \
-            [list B [lindex $bottom 0 0] [lindex $bottom 0 0] [lindex $bottom 0 1] down m1]]
+        set ends [list T [lindex $top 0] B [lindex $bottom 0]]
     } else {
         # series: odd segments join the next at the top, even ones at the bottom
         for {set s 1} {$s < $n} {incr s} {
-            set ends [expr {$s % 2 ? $top : $bottom}]
-            lassign [lindex $ends $s] xa ya a1 b1 a2 b2
-            lassign [lindex $ends [expr {$s + 1}]] xb yb c1 d1 c2 d2
+            set row [expr {$s % 2 ? $top : $bottom}]
+            lassign [lindex $row $s] xa ya a1 b1 a2 b2
+            lassign [lindex $row [expr {$s + 1}]] xb yb c1 d1 c2 d2
             paint_rect m1 $a1 $b1 $c2 $b2
         }
-        # dummies: both ends joined over the body, tied through the bottom pin
+        # dummies: both ends joined over the body
         foreach i [list 0 [expr {$n + 1}]] {
             lassign [lindex $top $i] x y a1 b1 a2 b2
             lassign [lindex $bottom $i] x y c1 d1 c2 d2
             paint_rect m1 $c1 $d1 $a2 $b2
         }
-        set pins [list \
-            [list T [lindex $bottom 1 0] [lindex $bottom 1 0] [lindex $bottom 1 1] down m1] \
-            [list B [lindex $bottom $n 0] [lindex $bottom $n 0] [lindex $bottom $n 1] down m1] \
-            [list VSSA [lindex $bottom 0 0] [lindex $bottom 0 0] [lindex $bottom 0 1] down m1] \
-            [list VSSA [lindex $bottom end 0] [lindex $bottom end 0] [lindex $bottom end 1] down m1]]
+        set ends [list T [lindex $bottom 1] B [lindex $bottom $n] VSSA [lindex $bottom 0] VSSA [lindex $bottom end]]
     }
     save
-    set cell_bbox($name) [bbox_of [cell_rects $name]]
+    lassign [bbox_of [cell_rects $base]] x1 y1 x2 y2
+
+    # a quarter turn clockwise takes (x, y) to (y, -x)
+    load $name -silent
+    box values 0 0 0 0
+    getcell $base 90 child 0 0 parent 0 0
+    save $name
+    set cell_bbox($name) [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
+    set middle [expr {-($x1 + $x2) / 2}]
+    set pins {}
+    foreach {term pad} $ends {
+        lassign $pad xc yc a1 b1 a2 b2
+        set y [expr {-$xc}]
+        if {$n == 1} {
+            set side [expr {$term eq "T" ? "up" : "down"}]
+        } else {
+            set side [expr {$y > $middle ? "up" : "down"}]
+        }
+        lappend pins [list $term [expr {$b1 + 0.2}] [expr {$b2 - 0.2}] $y $side m1]
+    }
     set cell_pins($name) $pins
     return $name
 }
@@ -436,9 +459,37 @@ proc mim_cell {w l n} {
     return $name
 }
 
+# a cell mirrored top to bottom, (x, y) to (x, -y), so that its gates and drains face down
+proc flipped {cell} {
+    global cell_bbox cell_pins
+    set name ${cell}_flip
+    if {[info exists cell_bbox($name)]} {return $name}
+    load $name -silent
+    box values 0 0 0 0
+    getcell $cell v child 0 0 parent 0 0
+    save $name
+    lassign $cell_bbox($cell) x1 y1 x2 y2
+    set cell_bbox($name) [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
+    set pins {}
+    foreach pin $cell_pins($cell) {
+        lassign $pin term a b y side layer alt
+        lappend pins [list $term $a $b [expr {-$y}] [expr {$side eq "up" ? "down" : "up"}] $layer {*}$alt]
+    }
+    set cell_pins($name) $pins
+    return $name
+}
+
 # a device entry becomes placed units {cell nets}
 proc units_of {member} {
     global size nets
+    if {[lindex $member 0] eq "part"} {
+        # part k of n of a wide device, each in a row of its own
+        lassign $member kind dev k n
+        lassign $size($dev) type w l nf
+        set share [expr {$k < $n ? $nf / $n : $nf - ($n - 1) * ($nf / $n)}]
+        lassign $nets($dev) g d s
+        return [list [list [mos_cell $type $w $l $share 0] [list G $g D $d S $s]]]
+    }
     if {[llength $member] == 3} {
         lassign $member kind a b
         lassign $size($a) type w l nf
@@ -487,9 +538,14 @@ foreach row $rows {
     set height 0.0
     set groups {}
     foreach group $row {
-        lassign $group ring body members
+        lassign $group ring body members flip
         set units {}
-        foreach member $members {set units [concat $units [units_of $member]]}
+        foreach member $members {
+            foreach u [units_of $member] {
+                if {$flip eq "flip"} {lset u 0 [flipped [lindex $u 0]]}
+                lappend units $u
+            }
+        }
         set ux 0.0
         set uh 0.0
         set list {}
@@ -502,7 +558,8 @@ foreach row $rows {
         }
         set gw [expr {$ux - $unit_gap}]
         set border [expr {$ring eq "none" ? 0.0 : $ring_margin + 0.47}]
-        lappend groups [list $ring $body [expr {$x + $border}] $border $gw $uh $list]
+        set side [expr {$flip eq "flip" ? "up" : "down"}]
+        lappend groups [list $ring $body [expr {$x + $border}] $border $gw $uh $list $side]
         set x [expr {$x + $gw + 2 * $border + $group_gap}]
         set height [expr {max($height, $uh + 2 * $border)}]
     }
@@ -522,8 +579,12 @@ array set from {}
 for {set c 0} {$c <= $nrows} {incr c} {set channel_nets($c) {}}
 for {set r 0} {$r < $nrows} {incr r} {
     foreach g [lindex $row_groups $r] {
-        lassign $g ring body gx gy gw gh list
-        if {$ring ne "none"} {lappend channel_nets($r) $body; lappend from($r,$body) down}
+        lassign $g ring body gx gy gw gh list side
+        if {$ring ne "none"} {
+            set c [pin_channel $r $side]
+            lappend channel_nets($c) $body
+            lappend from($c,$body) $side
+        }
         foreach u $list {
             lassign $u cell map
             foreach pin $cell_pins($cell) {
@@ -590,16 +651,10 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
 }
 
-# nets in more than one channel get a trunk in m4 at the left
+# nets in more than one channel get a trunk in m4
 set trunk_nets {}
 foreach net [lsort -command by_rank [array names net_channels]] {
     if {[llength $net_channels($net)] > 1} {lappend trunk_nets $net}
-}
-array set trunk_x {}
-set k 0
-foreach net [lreverse $trunk_nets] {
-    set trunk_x($net) [expr {-2.0 - $k * $trunk_pitch}]
-    incr k
 }
 
 # place the cells and draw the rings in the top cell
@@ -608,7 +663,7 @@ set pins_by_channel [dict create]
 for {set r 0} {$r < $nrows} {incr r} {
     set ry [lindex $row_y $r]
     foreach g [lindex $row_groups $r] {
-        lassign $g ring body gx gy gw gh list
+        lassign $g ring body gx gy gw gh list side
         foreach u $list {
             lassign $u cell map ox oy
             set px [expr {$gx + $ox}]
@@ -616,10 +671,11 @@ for {set r 0} {$r < $nrows} {incr r} {
             box values 0 0 0 0
             getcell $cell child 0 0 parent [ongrid $px]um [ongrid $py]um
             foreach pin $cell_pins($cell) {
-                lassign $pin term x1 x2 yp side layer
+                lassign $pin term x1 x2 yp side layer alt
                 set net [dict get $map $term]
+                set other [expr {$alt eq "" ? {} : [expr {$px + $alt}]}]
                 dict lappend pins_by_channel [pin_channel $r $side] \
-                    [list $net [expr {$px + $x1}] [expr {$px + $x2}] [expr {$py + $yp}] $layer]
+                    [list $net [expr {$px + $x1}] [expr {$px + $x2}] [expr {$py + $yp}] $layer {*}$other]
             }
         }
         if {$ring eq "none"} continue
@@ -641,12 +697,14 @@ for {set r 0} {$r < $nrows} {incr r} {
         if {$ring eq "n"} {
             paint_rect nwell [expr {$ox1 - 0.2}] [expr {$oy1 - 0.2}] [expr {$ox2 + 0.2}] [expr {$oy2 + 0.2}]
         }
-        dict lappend pins_by_channel $r [list $body [expr {$ox1 + 1.0}] [expr {$ox2 - 1.0}] [expr {$oy1 + 0.235}] m1]
+        set edge [expr {$side eq "up" ? $oy2 - 0.235 : $oy1 + 0.235}]
+        dict lappend pins_by_channel [pin_channel $r $side] [list $body [expr {$ox1 + 1.0}] [expr {$ox2 - 1.0}] $edge m1]
     }
 }
 
 # stubs from the pins to their tracks, a via at each end; a pin with room takes the first free place
 set extent [dict create]
+set taken_all {}
 for {set c 0} {$c <= $nrows} {incr c} {
     set taken {}
     if {![dict exists $pins_by_channel $c]} continue
@@ -655,29 +713,33 @@ for {set c 0} {$c <= $nrows} {incr c} {
         expr {(([lindex $a 2] - [lindex $a 1]) > ([lindex $b 2] - [lindex $b 1])) - (([lindex $a 2] - [lindex $a 1]) < ([lindex $b 2] - [lindex $b 1]))}
     }}} [dict get $pins_by_channel $c]]
     foreach pin $pins {
-        lassign $pin net x1 x2 yp layer
+        lassign $pin net x1 x2 yp layer alt
         set yt $track_y($c,$net)
         set ya [expr {min($yp, $yt) - 0.27}]
         set yb [expr {max($yp, $yt) + 0.27}]
         set best ""
         set mid [expr {($x1 + $x2) / 2}]
+        set candidates {}
         for {set step 0} {$step <= int(($x2 - $x1) / 0.05) + 1} {incr step} {
             foreach sign {1 -1} {
                 set x [expr {$mid + $sign * $step * 0.025}]
-                if {$x < $x1 - 1e-6 || $x > $x2 + 1e-6} continue
-                set free 1
-                set share ""
-                foreach t $taken {
-                    lassign $t tx ta tb tl tn
-                    set dx [expr {abs($tx - $x)}]
-                    if {$tl ne $layer || $dx >= $stub_pitch || $ta >= $yb || $tb <= $ya} continue
-                    if {$tn eq $net && $dx <= $stub_width} {set share $tx; continue}
-                    set free 0
-                    break
-                }
-                if {$free} {set best $x; break}
+                if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {lappend candidates $x}
             }
-            if {$best ne ""} break
+        }
+        # a gate's second pad, at the other end of its bar
+        if {$alt ne ""} {lappend candidates $alt}
+        foreach x $candidates {
+            set free 1
+            set share ""
+            foreach t $taken {
+                lassign $t tx ta tb tl tn
+                set dx [expr {abs($tx - $x)}]
+                if {$tl ne $layer || $dx >= $stub_pitch || $ta >= $yb || $tb <= $ya} continue
+                if {$tn eq $net && $dx <= $stub_width} {set share $tx; continue}
+                set free 0
+                break
+            }
+            if {$free} {set best $x; break}
         }
         if {$best eq ""} {
             set near {}
@@ -686,6 +748,7 @@ for {set c 0} {$c <= $nrows} {incr c} {
         }
         set x [ongrid $best]
         lappend taken [list $x $ya $yb $layer $net]
+        lappend taken_all [list $x $ya $yb $layer $net]
         set h [expr {$stub_width / 2}]
         if {$layer eq "m1"} {
             # a stub that overlaps one of its own net lands on that one's via
@@ -705,6 +768,39 @@ for {set c 0} {$c <= $nrows} {incr c} {
     }
 }
 
+# each trunk goes where its stubs lie, clear of the other trunks and of the capacitors' stubs
+set m4_taken {}
+foreach t $taken_all {
+    lassign $t tx ta tb tl tn
+    if {$tl eq "m4"} {lappend m4_taken [list $tx $ta $tb $tn]}
+}
+array set trunk_x {}
+foreach net $trunk_nets {
+    set xs {}
+    set ys {}
+    foreach c $net_channels($net) {
+        lappend ys $track_y($c,$net)
+        if {[dict exists $extent $c,$net]} {lappend xs {*}[dict get $extent $c,$net]}
+    }
+    set xs [lsort -real $xs]
+    set ys [lsort -real $ys]
+    set ya [expr {[lindex $ys 0] - 0.6}]
+    set yb [expr {[lindex $ys end] + 0.6}]
+    set mid [lindex $xs [expr {[llength $xs] / 2}]]
+    for {set step 0} {$step < 4000} {incr step} {
+        set x [ongrid [expr {$mid + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]]
+        set free 1
+        foreach t $m4_taken {
+            lassign $t tx ta tb tn
+            if {$tn ne $net && abs($tx - $x) < $trunk_pitch && $ta < $yb && $tb > $ya} {set free 0; break}
+        }
+        if {$free} break
+    }
+    if {!$free} {error "no room for the trunk of $net"}
+    set trunk_x($net) $x
+    lappend m4_taken [list $x $ya $yb $net]
+}
+
 # tracks, trunks and port labels
 set labelled {}
 dict for {key span} $extent {
@@ -713,9 +809,12 @@ dict for {key span} $extent {
     set yt $track_y($c,$net)
     if {[info exists trunk_x($net)]} {
         set lo [expr {min($lo, $trunk_x($net))}]
+        set hi [expr {max($hi, $trunk_x($net))}]
         via3 $trunk_x($net) $yt
     }
     set h [expr {$track_width / 2}]
+    # long enough for the least area of metal 3
+    if {$hi - $lo < 0.2} {set lo [expr {$lo - 0.1}]; set hi [expr {$hi + 0.1}]}
     paint_rect m3 [expr {$lo - $h}] [expr {$yt - $h}] [expr {$hi + $h}] [expr {$yt + $h}]
     if {[lsearch $ports $net] >= 0 && [lsearch $labelled $net] < 0} {
         paint_rect m3 $lo [expr {$yt - $h}] [expr {$lo + 0.42}] [expr {$yt + $h}]

@@ -42,9 +42,21 @@ def header(temp=None, vdd=None):
     return text
 
 
+def subcircuits(text):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", text)}
+
+
 def deck(title, body, parents=(), temp=None, vdd=None):
-    lines = [f"* {title}", header(temp, vdd), f'.include "{environment_file("SIGNOFF_NETLIST")}"']
-    lines += [re.sub(r"\$ROOT\b", str(ROOT), (ROOT / parent).read_text()) for parent in parents]
+    """A parent whose subcircuits signoff already hands over, such as a drawn and extracted block, is left out."""
+    netlist = environment_file("SIGNOFF_NETLIST")
+    supplied = subcircuits(netlist.read_text())
+    lines = [f"* {title}", header(temp, vdd), f'.include "{netlist}"']
+    for parent in parents:
+        text = (ROOT / parent).read_text()
+        names = subcircuits(text)
+        if names and names <= supplied:
+            continue
+        lines.append(re.sub(r"\$ROOT\b", str(ROOT), text))
     return "\n".join(lines + [body, ".end", ""])
 
 

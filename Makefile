@@ -10,7 +10,7 @@ RTL_BUILD := build/rtl
 RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
 
-.PHONY: all test pytest signoff convert trim rtl rtl-test logic-power layout
+.PHONY: all test pytest signoff convert trim rtl rtl-test logic-power layout layout-png
 
 all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v layout
 
@@ -34,6 +34,14 @@ build/layout/cdc_intcore.gds: layout/cdc_intcore.tcl
 	@mkdir -p build
 	$(MAGIC) layout/cdc_intcore.tcl < /dev/null > build/layout.log 2>&1
 	@test -s $@ || { tail -5 build/layout.log; exit 1; }
+
+# picture of the core layout for the documents
+PYTHON_EXE ?= python3
+
+layout-png: doc/cdc_intcore_layout.png
+
+doc/cdc_intcore_layout.png: build/layout/cdc_intcore.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # logic tests, on the RTL and on the synthesised netlist
 $(RTL_BUILD)/%.rtl.vvp: tests/rtl/%.sv rtl/cdc_ctrl.sv $(TEST_MODELS)

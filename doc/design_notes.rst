@@ -154,3 +154,56 @@ leaves them out (its report says so) and they run by hand with ``signoff sim``. 
 that followed, on the commit that made this change (``.ci/run`` on a clean clone, schematic), the
 least preamp headroom was 137.3 mV at ss_cold and the least preamp gain 12.7 at ff_hot, against
 187 mV at ff_hot and 13.1 at ff_hot on the stand-in.
+
+Reference switch slowed by the wiring of the first core layout
+--------------------------------------------------------------
+
+The first conversion on the extracted core (``signoff sim signoff/impcdc.toml demo --corner tt
+--samples 0``) ended with ERR after 4.8 us and code -256. SOUT moved by about 0.7 mV/us in the fine
+autozero, where the schematic moves it by about 3.9 mV/us, and the logic never saw the threshold. That
+floorplan put the n-type and p-type devices of S1 in two groups side by side and ran every net that
+reached two routing channels along a trunk at the left edge of the core. The inner nets of S1 then
+carried 30 to 41 fF in the extraction (ca 41.1 fF, cb 40.4 fF, selnd 38.5 fF, selpd 37.5 fF), where
+the schematic had estimated 1 fF. The make delay of S1 is set by inverters with l = 1 um on these
+nets, and the fine autozero closes S1 on VREFN only for the short pulses on SELN, so the slowed
+delayed selects are the likely cause. That was not simulated apart.
+
+The p-type devices of S1 now sit in a mirrored row over the n-type ones, so that gates and drains
+of both meet in the channel between them, and each trunk is placed beside its own pins. The inner
+nets of S1 now carry 8 to 21 fF (selpd 18.0 fF, selnd 18.1 fF). The same conversion gives code 54,
+no ERR and 15.556 us, against code 48 and 14.681 us on the schematic (the same command with
+``--schematic``). The layout also went from 80347 um2 to 34699 um2, with R and the two poly
+resistors of the OTA laid on their side and the OTA's output sink in two rows.
+
+MIM bottom plates joined in metal 3
+-----------------------------------
+
+The first layout joined the bottom plates of the two Miller capacitors with a metal 3 bridge across
+the gap between them. KLayout's deck read the bridge as metal 3 beside a bottom plate (capm.2b_a,
+1.2 um) and Magic as unrelated metal 3 near a MIM (capm.11, 1.34 um). Each bottom plate now reaches
+the SOUT track through its own strip in metal 4, and the routing keeps 1.5 um from the plates.
+
+Stubs of one net too close to each other
+----------------------------------------
+
+Two stubs of the same net that ran side by side, one from each row of a channel, passed the router's
+check, which allowed any distance within one net. Their metal 2 came 0.03 um apart (m2.2), and where
+they overlapped their via2 cuts came too close (via2.2). Stubs of one net now either overlap and share
+one via2, or keep the spacing of unrelated stubs.
+
+Tap rings and short tracks
+--------------------------
+
+The local interconnect of the tap rings covered the contacts by 0.06 um on their long sides, under the
+0.08 um that li.5 asks on two adjacent edges, at 44 places. The band is now 0.34 um wide. A track whose
+only stub sat at its own trunk was a 0.42 um square of metal 3, below the least area of 0.24 um2
+(m3.6); every track is now at least 0.62 um long.
+
+Magic script pitfalls
+---------------------
+
+A Tcl procedure named ``snap`` replaced Magic's own command of that name, which the kit's generators
+call, and the script stopped at the first device. ``save build/layout/NAME`` renamed each cell to its
+path, so the GDS had no cell ``cdc_intcore``, and ``load`` of a new cell read the file left by the
+previous run from the search path. The script now works inside build/layout, which it empties first,
+and its own procedures have names that Magic does not use.

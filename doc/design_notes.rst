@@ -160,7 +160,7 @@ Reference switch slowed by the wiring of the first core layout
 
 The first conversion on the extracted core (``signoff sim signoff/impcdc.toml demo --corner tt
 --samples 0``) ended with ERR after 4.8 us and code -256. SOUT moved by about 0.7 mV/us in the fine
-autozero, where the schematic moves it by about 3.9 mV/us, and the logic never saw the threshold. That
+autozero, where the schematic moves it by about 3.9 mV/us (read from the waveforms of both runs). That
 floorplan put the n-type and p-type devices of S1 in two groups side by side and ran every net that
 reached two routing channels along a trunk at the left edge of the core. The inner nets of S1 then
 carried 30 to 41 fF in the extraction (ca 41.1 fF, cb 40.4 fF, selnd 38.5 fF, selpd 37.5 fF), where

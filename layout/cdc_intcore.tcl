@@ -834,6 +834,8 @@ foreach net $ports {
     if {[lsearch $labelled $net] < 0} {error "port $net has no track"}
 }
 
+for {set c 0} {$c <= $nrows} {incr c} {puts "channel $c, bottom up: $channel_nets($c)"}
+foreach net $trunk_nets {puts "trunk $net at x = $trunk_x($net)"}
 select top cell
 puts "cdc_intcore bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"
 save cdc_intcore

@@ -1,7 +1,5 @@
-# cdc_intcore in Magic: kit device generators, placed in rows, wired through channels between them.
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdc_intcore.tcl
-# Writes build/layout/cdc_intcore.gds and the cells' .mag files.
+# integrator core from the kit's device generators, placed in rows and wired through channels between them
+# (make layout, from the project root, into build/layout)
 
 # device sizes: w and l in um per finger or unit, nf fingers (units in the matched groups)
 array set size {
@@ -83,8 +81,8 @@ array set size {
     s4.XSVP   {plvt  2    0.35 1}
 }
 
-# connections: gate, drain, source (resistors: top, bottom); sources face down, so the plates' nets
-# and R's far end sit there
+# connections: gate, drain and source, or a resistor's two ends
+# the switches' plate-side terminals are sources, which face the channel below their row
 array set nets {
     ota.XMB   {IBIAS IBIAS VSSA}
     ota.XMT   {ota_bg ota_tail VSSA}
@@ -275,7 +273,8 @@ proc generate {name device params} {
     save $name
 }
 
-# cell registry: bbox and pins {net x1 x2 y side layer}, side up or down, layer m1 or m4
+# cell registry: bbox, and pins {terminal x1 x2 y side layer ?x?} with side up or down, layer m1 or m4,
+# and a second place for a gate pad
 array set cell_bbox {}
 array set cell_pins {}
 
@@ -286,8 +285,8 @@ array set device_of {
     plvt sky130_fd_pr__pfet_01v8_lvt
 }
 
-# one MOS with its straps: gates joined in li to a pad at the left, even strips down to the
-# source bar, odd strips up to the drain bar; tied = every terminal on the source bar (dummies)
+# one MOS with its straps: gates joined in li to a pad at each end, even strips down to the
+# source bar and odd strips up to the drain bar (a tied dummy has every terminal on its source bar)
 proc mos_cell {type w l nf tied} {
     global device_of cell_bbox cell_pins
     set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}[expr {$tied ? {_tied} : {}}]"]
@@ -529,10 +528,8 @@ proc units_of {member} {
 }
 
 # build every cell, place groups along each row, and collect the pins by channel
-set placed {}
 set row_height {}
 set row_groups {}
-set rindex 0
 foreach row $rows {
     set x 0.0
     set height 0.0
@@ -565,7 +562,6 @@ foreach row $rows {
     }
     lappend row_height $height
     lappend row_groups $groups
-    incr rindex
 }
 
 # channel c lies above row c-1 and below row c (rows counted from 0, channel 0 at the bottom)

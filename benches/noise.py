@@ -1,4 +1,5 @@
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -75,6 +76,22 @@ def integrate_resistor():
     return spectrum["frequency"], current, windows
 
 
+def resistor_marks():
+    """R's segments in the front run: the schematic's XR, or in an extracted core its res_high_po segments 0.35 um wide."""
+    core = re.search(r"(?ims)^\.subckt\s+cdc_intcore\b.*?^\.ends", ngspice.environment_file("SIGNOFF_NETLIST").read_text())
+    if not core:
+        return [".xcore.xr."]
+    marks = []
+    for line in core[0].splitlines():
+        words = line.lower().split()
+        if words[:1] and words[0].startswith("x") and (
+                "sky130_fd_pr__res_high_po_0p35" in words or ("sky130_fd_pr__res_high_po" in words and "w=0.35" in words)):
+            marks.append(f".xcore.{words[0]}.")
+    if not marks:
+        raise ngspice.SimulationError("the extracted cdc_intcore has no segment of R")
+    return marks
+
+
 def main():
     frequency, current, windows = integrate_resistor()
     current_i2 = 0.25 / 2.5e6
@@ -84,7 +101,7 @@ def main():
     spectra = rawfile.read(ngspice.work_folder() / "front" / "front.raw")
     # output noise is referred by the low-frequency gain, since the ramp at the comparator is slow
     gain = numpy.sqrt(spectra["onoise_spectrum"][0] / spectra["inoise_spectrum"][0])
-    groups = {"resistor": ".xcore.xr.", "latch": ".xcomp.xlat.", "doubler": ".xcomp.xdbl.", "preamp": ".xcomp."}
+    groups = {"resistor": resistor_marks(), "latch": [".xcomp.xlat."], "doubler": [".xcomp.xdbl."], "preamp": [".xcomp."]}
     names = {name for name in spectra if name.startswith("onoise") and name != "onoise_spectrum"}
 
     # a device's total, not its parts (m1.1overf, rbody_thermal)
@@ -94,7 +111,7 @@ def main():
         raise ngspice.SimulationError("the devices' noise does not add up to the output noise")
     parts = {name: numpy.zeros_like(whole) for name in (*groups, "integrator")}
     for name in totals:
-        group = next((group for group, mark in groups.items() if mark in name), "integrator")
+        group = next((group for group, marks in groups.items() if any(mark in name for mark in marks)), "integrator")
         parts[group] += spectra[name] / gain ** 2
     slope = current_i2 * (C1 + C2) / (C1 * C2)
     separation = T1 + SETTLE + T2

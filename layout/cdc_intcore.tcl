@@ -4,8 +4,8 @@
 # device sizes: w and l in um per finger or unit, nf fingers (units in the matched groups)
 array set size {
     ota.XMB   {nfet  10   8    4}
-    ota.XMT   {nfet  10   8    16}
-    ota.XM7   {nfet  10   8    28}
+    ota.XMT   {nfet  10   8    24}
+    ota.XM7   {nfet  10   8    44}
     ota.XM8   {nfet  10   8    2}
     ota.XM1   {nlvt  15   3    4}
     ota.XM2   {nlvt  15   3    4}
@@ -14,11 +14,11 @@ array set size {
     ota.XM9   {plvt  4    4    1}
     ota.XM10  {plvt  4    4    1}
     ota.XM11  {nlvt  1    6    1}
-    ota.XM3   {plvt  9    6    4}
-    ota.XM4   {plvt  9    6    4}
+    ota.XM3   {plvt  18   12   4}
+    ota.XM4   {plvt  18   12   4}
     ota.XM6   {plvt  12   2    4}
     ota.XRF   {res   1    75   1}
-    ota.XRZ   {res   1    40   1}
+    ota.XRZ   {res   1    30   1}
     ota.XCC   {mim   30   30   2}
     r.XR      {res   0.35 125  20}
     s1.XMD1N  {nfet  0.42 0.15 1}

@@ -42,8 +42,8 @@ XM4 D2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=72 l=12 ad=20.88 as=20.88 pd=1
 XM6 OUT D2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
 
 * miller capacitor, 3.6 pF: the loop's lag on the T2 ramp is 1/(F gm1/Cc)
-XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=22.5
-XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=22.5
+XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * nulling resistor, about 10 kOhm, above 1/gm of XM6 so that the zero lies in the left half plane near the crossover
 * A longer one flattens the gain above the zero and pushes the crossover out: l=36 left 58 degrees at ff_hot.
 XRZ D2 CZ VSSA sky130_fd_pr__res_high_po w=1 l=30

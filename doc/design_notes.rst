@@ -309,3 +309,25 @@ call, and the script stopped at the first device. ``save build/layout/NAME`` ren
 path, so the GDS had no cell ``cdc_intcore``, and ``load`` of a new cell read the file left by the
 previous run from the search path. The script now works inside build/layout, which it empties first,
 and its own procedures have names that Magic does not use.
+
+Fine autozero pulses lost in S1 at ss_cold on the extracted core
+----------------------------------------------------------------
+
+After the second core layout, the longest conversion at ss_cold on the extracted core (``signoff sim
+signoff/impcdc.toml conversion --corner ss_cold``) ended with ERR after 5.04 us and code -256, where
+the same run with ``--schematic`` gave code -222 and 21.2 us. The coarse phase and the back-off ran
+normally, but in the fine phase SOUT stayed 6.3 mV below VCM and drifted further down until the phase
+timed out, so the VREFN pulses never reached R. A scratch deck of S1 alone at ss_cold, driven by a
+SELN pulse with 0.2 ns edges, showed why. S1 closes VREFN only after its delayed select (two
+inverters, the second with l=1), a NAND and an inverter, and on the extracted nets these stages took
+2.43, 1.03 and 0.59 ns against 0.69, 0.20 and 0.10 ns on the schematic. A 3 ns pulse then gave no
+VREFN enable at all, and a 4 ns pulse 0.60 ns, where the schematic gave 2.35 ns from 3 ns. The
+minimum-width gates had been sized against 1 fF wire estimates, and the extracted wiring of S1's
+inner nets is 5 to 15 fF.
+
+The gates of S1's delay and enable logic are now about twice as strong: the delaying inverters
+w=0.84/1.68 at l=0.5 in place of w=0.42/0.84 at l=1, the NANDs at w=1.68, and the last inverters
+and the VCM path's NOR pull-downs at w=0.84/1.68. In the same scratch deck on the re-extracted core a
+3 ns pulse gives 1.98 ns of VREFN enable (2.82 ns on the schematic), and break-before-make holds on
+both edges with at least 0.82 ns between the VCM gate opening and the VREFN gate closing (0.32 ns on
+the schematic). The reference gates themselves are unchanged.

@@ -23,38 +23,38 @@ array set size {
     r.XR      {res   0.35 125  20}
     s1.XMD1N  {nfet  0.42 0.15 1}
     s1.XMD1P  {pfet  0.84 0.15 1}
-    s1.XMD2N  {nfet  0.42 1    1}
-    s1.XMD2P  {pfet  0.84 1    1}
+    s1.XMD2N  {nfet  0.84 0.5  1}
+    s1.XMD2P  {pfet  1.68 0.5  1}
     s1.XMD3N  {nfet  0.42 0.15 1}
     s1.XMD3P  {pfet  0.84 0.15 1}
-    s1.XMD4N  {nfet  0.42 1    1}
-    s1.XMD4P  {pfet  0.84 1    1}
-    s1.XMP1N  {nfet  0.84 0.15 1}
-    s1.XMP2N  {nfet  0.84 0.15 1}
-    s1.XMP1P  {pfet  0.84 0.15 1}
-    s1.XMP2P  {pfet  0.84 0.15 1}
-    s1.XMP3N  {nfet  0.42 0.15 1}
-    s1.XMP3P  {pfet  0.84 0.15 1}
-    s1.XMN1N  {nfet  0.84 0.15 1}
-    s1.XMN2N  {nfet  0.84 0.15 1}
-    s1.XMN1P  {pfet  0.84 0.15 1}
-    s1.XMN2P  {pfet  0.84 0.15 1}
-    s1.XMN3N  {nfet  0.42 0.15 1}
-    s1.XMN3P  {pfet  0.84 0.15 1}
+    s1.XMD4N  {nfet  0.84 0.5  1}
+    s1.XMD4P  {pfet  1.68 0.5  1}
+    s1.XMP1N  {nfet  1.68 0.15 1}
+    s1.XMP2N  {nfet  1.68 0.15 1}
+    s1.XMP1P  {pfet  1.68 0.15 1}
+    s1.XMP2P  {pfet  1.68 0.15 1}
+    s1.XMP3N  {nfet  0.84 0.15 1}
+    s1.XMP3P  {pfet  1.68 0.15 1}
+    s1.XMN1N  {nfet  1.68 0.15 1}
+    s1.XMN2N  {nfet  1.68 0.15 1}
+    s1.XMN1P  {pfet  1.68 0.15 1}
+    s1.XMN2P  {pfet  1.68 0.15 1}
+    s1.XMN3N  {nfet  0.84 0.15 1}
+    s1.XMN3P  {pfet  1.68 0.15 1}
     s1.XMC1P  {pfet  1.68 0.15 1}
     s1.XMC2P  {pfet  1.68 0.15 1}
-    s1.XMC1N  {nfet  0.42 0.15 1}
-    s1.XMC2N  {nfet  0.42 0.15 1}
+    s1.XMC1N  {nfet  0.84 0.15 1}
+    s1.XMC2N  {nfet  0.84 0.15 1}
     s1.XMC3P  {pfet  1.68 0.15 1}
     s1.XMC4P  {pfet  1.68 0.15 1}
-    s1.XMC3N  {nfet  0.42 0.15 1}
-    s1.XMC4N  {nfet  0.42 0.15 1}
-    s1.XMC5N  {nfet  0.84 0.15 1}
-    s1.XMC6N  {nfet  0.84 0.15 1}
-    s1.XMC5P  {pfet  0.84 0.15 1}
-    s1.XMC6P  {pfet  0.84 0.15 1}
-    s1.XMC7N  {nfet  0.42 0.15 1}
-    s1.XMC7P  {pfet  0.84 0.15 1}
+    s1.XMC3N  {nfet  0.84 0.15 1}
+    s1.XMC4N  {nfet  0.84 0.15 1}
+    s1.XMC5N  {nfet  1.68 0.15 1}
+    s1.XMC6N  {nfet  1.68 0.15 1}
+    s1.XMC5P  {pfet  1.68 0.15 1}
+    s1.XMC6P  {pfet  1.68 0.15 1}
+    s1.XMC7N  {nfet  0.84 0.15 1}
+    s1.XMC7P  {pfet  1.68 0.15 1}
     s1.XSP1N  {nlvt  1    0.15 1}
     s1.XSP1P  {plvt  12   0.35 1}
     s1.XSN1N  {nlvt  4    0.15 1}

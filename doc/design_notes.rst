@@ -331,3 +331,16 @@ and the VCM path's NOR pull-downs at w=0.84/1.68. In the same scratch deck on th
 3 ns pulse gives 1.98 ns of VREFN enable (2.82 ns on the schematic), and break-before-make holds on
 both edges with at least 0.82 ns between the VCM gate opening and the VREFN gate closing (0.32 ns on
 the schematic). The reference gates themselves are unchanged.
+
+Trim extrapolated to Kx = -0.5
+------------------------------
+
+The first trim read Kx = 0 and +0.5 and set the gain between them, so errors e0 and e5 at those
+states became 2 e0 - e5 at Kx = -0.5. On an ideal converter with 10.18 counts of latency it left
++1.42 LSB there (``tests/test_trim.py``). The trim now reads Kx = -0.5 and +0.5, at TRIM_GAIN 0, 2,
+188 and 190 with TRIM_OFFSET 40. In the transfer bench at tt, before the OTA changes of the
+following sections and with the wire-load estimates of the core already removed (``signoff sim
+signoff/impcdc.toml transfer --corner tt``, schematic), the readings ran from -139 to +178, well
+clear of saturation, the trim chose TRIM_GAIN 154 and TRIM_OFFSET 27, and the codes were -128, +1
+and +129 at Kx = -0.5, 0 and +0.5, with a bend of -0.70 LSB. Each reading at Kx = -0.5 takes about
+a third longer than one at Kx = 0 because of its longer T2.

@@ -138,3 +138,54 @@ where that run is still missing.
      - Not built yet, listed with the mismatch bench. The OTA's input pair went from 480 to
        180 um2 to straighten the transfer (design notes), which raises its random offset by about
        1.6 times; the mismatch bench is where that is judged.
+   * - 17
+     - The trimmed transfer bends at Kx = -0.5. The first cut's transfer bench at tt (Cg = 1 pF)
+       gave fractional codes -123.12, 5.79 and 133.79 at Kx = -0.5, 0 and +0.5, a second difference
+       of -0.91 LSB, and the same converter lay 0.65 to 0.88 LSB below its own line at -40 C and
+       85 C with 1.62 V and 1.98 V.
+     - high
+     - BEND_FIX
+     - Row transfer_bend (second difference of the trimmed fractional codes, at most 0.5 LSB) in the
+       transfer bench at tt. The crossings convert at Kx = -0.5 and +0.5 (``make crossings``).
+   * - 18
+     - The trim read Kx = 0 and +0.5 and extrapolated its errors to -0.5. For an ideal converter
+       (reference ratio 0.9875, 10.18 counts of latency, Cp = 0.2 pF, Cg = 0) read at TRIM_GAIN 0,
+       190 and 191 the trim chose 79 and 22 and left +1.42, +0.48 and -0.45 LSB at -0.5, 0 and +0.5.
+     - high
+     - The trim reads Kx = -0.5 and +0.5, each at TRIM_GAIN 0, 2, 188 and 190 with TRIM_OFFSET 40,
+       so that no reading saturates and each pair of lengths moves N2 by half a count at both
+       states. The search judges -0.5, 0 and +0.5. On the same converter it chooses 82 and 23
+       and leaves +0.18, -0.03 and -0.25 LSB.
+     - ``tests/test_trim.py``: the case above with the old readings (reproduced) and the new ones;
+       a sweep of 40 converters (reference ratio 0.95 to 1.05, latency -4 to 14 counts, Cg 0 and
+       1 pF) against the trim's lines of the error budget (0.38 LSB), of which 6 are listed
+       misses, the worst at 0.46 LSB. In a scratch sweep of 300 random converters (not kept),
+       readings one clock apart left 44 over 0.38 LSB and 3 over 0.53 LSB, where readings half a
+       clock apart (TRIM_GAIN 0, 1, 190, 191) left 71 and 19.
+   * - 19
+     - The OTA's offset drifts past its 60 uV share in some mismatch seeds, from the mirror, whose
+       threshold mismatch reaches the input through gm3/gm1, which rises from 0.365 to 0.392 going
+       cold.
+     - medium
+     - Mirror from w=36 l=6 to w=72 l=12, the same overdrive at half the gm3/gm1 slope per unit
+       of mismatch. The mirror pole falls from 7.05 to 1.84 MHz at tt and the phase margin rises.
+     - Row ota_offset_drift (``benches/ota_offset.sp``, 20 seeds at tt, worst 42.2 uV, against
+       79.4 uV before) and row autozero_reach (``benches/autozero_reach.sp``, 20 seeds, worst
+       13.3 clocks of the slowest coarse ramp against 64).
+   * - 20
+     - CI had 260 s left of 30 minutes, with 38 conversions at about 320 CPU-seconds each, and
+       the extracted core, more trim readings and the mismatch rows add to it.
+     - medium
+     - The conversion decks use KLU (302 s to 264 s for one reading at tt, with the same code), the
+       trim and transfer benches may run 90 minutes, and the crossings and the bend and ramp
+       design benches run outside CI. The power-on reset of the rail starts stays at 5 us, because
+       the OTA's bias filter recovers from the rail in about that time. The autozero's back-off
+       was kept, since shortening it changes the phase plan.
+     - CI's logged wall time (README).
+   * - 21
+     - Kit MOS with m= and no mult= (the OTA's sinks, the bias's XM2, the OTA reference diode of
+       three benches) took one mismatch draw for all their fingers.
+     - medium
+     - mult= equal to m= on every such device.
+     - ``tests/test_netlists.py`` reads every netlist in spice/ for m= without an equal mult= and
+       for m= on an own subcircuit.

@@ -154,3 +154,118 @@ leaves them out (its report says so) and they run by hand with ``signoff sim``. 
 that followed, on the commit that made this change (``.ci/run`` on a clean clone, schematic), the
 least preamp headroom was 137.3 mV at ss_cold and the least preamp gain 12.7 at ff_hot, against
 187 mV at ff_hot and 13.1 at ff_hot on the stand-in.
+
+Bend of the trimmed transfer at Kx = -0.5
+-----------------------------------------
+
+The bend is the second difference f(-0.5) + f(+0.5) - 2 f(0) of the fractional codes, read from
+SOUT's crossing of VCM, at fixed trim codes (TRIM_GAIN 156, TRIM_OFFSET 27, Cg = 1 pF). The bend
+bench runs those three conversions and splits each T2 into three parts, in half clocks:
+
+========== ===========================================================================
+Part       Reading
+========== ===========================================================================
+ramp       SOUT's level at the start of T2 over the slope fitted to the last microsecond
+           before the crossing
+lag        the rest of the time from the start of T2 to the crossing
+trip       from the crossing to the zero crossing of the preamp's differential output
+========== ===========================================================================
+
+A longer T2 lowers the code, so each part enters the code's bend with its sign turned. The
+fractional code holds no comparator delay, and the bench prints the bend with the preamp's delay
+added as ``trip_code_bend``. With the core's wire-load capacitors taken out, the first cut reads
+-123.53, 5.46 and 133.79 at Kx = -0.5, 0 and +0.5, a bend of -0.668 LSB: ramp +0.424, lag -1.091
+and trip -0.052 (``signoff sim signoff/impcdc.toml bend --corner tt``, schematic).
+
+The lag of a ramp through the loop is the loop's velocity error 1/(F ωu), whatever the poles and
+zero above the crossover. At tt, ωu = gm1/Cc = 185 uS / 3.6 pF = 51 Mrad/s (gm and the 0.74 pF gate
+capacitance of XM1 from an operating point of the ramp_lag deck, a scratch run). With S2 open,
+F = C1 C2 / (C1 C2 + Cg C2 + Csvg (C1 + C2 + Cg)), where Csvg is about 1.37 pF (the 1 pF pad and
+half the pair's gate capacitance). F is then 0.417, 0.508 and 0.475, and the lag 2.99, 2.45 and
+2.62 half clocks, a bend of -0.71 LSB in the code. Of this, Cg gives 0.17, the SVG pad 0.35, the
+OTA's input 0.13, and the pad and Cg together 0.06. SVG's offset during each ramp (slope/ωu, 1.3 mV
+at the ends in T2) takes current from R in T1 and in T2 alike. Both parts scale with the swing and
+nearly cancel, which leaves -0.07 LSB. The preamp's delay is 5.30 to 5.39 half clocks at the three
+points, a bend of -0.05 LSB, so the comparator's trip delay is not a cause and its path stays as it
+is. The estimate of -0.78 LSB agrees with the ramp_lag bench, which runs the core alone through T1
+and T2 and gives a core bend of -0.85 LSB (``signoff sim signoff/impcdc.toml ramp_lag --corner tt``,
+schematic). The +0.18 LSB between the core and the conversions comes with the autozero and the
+comparator, which the core bench leaves out, and was not split further. In scratch copies of the
+ramp_lag deck the core bend went to -0.41 LSB with half the Miller capacitor and to -0.45 LSB
+without the SVG pad, so the bend scales as 1/ωu, and a faster OTA is the lever that this block has.
+
+Both ωu and the crossover with S2 closed at Kx = +0.5 (F near 0.8) rise together, so the phase
+margin sets how far ωu can go. Screening runs (scratch copies of the stability and ramp_lag decks,
+tt unless ff_hot is named) gave:
+
+==================================================== ========= ============== ==============
+Change                                               Core bend Phase margin   At ff_hot
+==================================================== ========= ============== ==============
+first cut                                            -0.85     74.0           68.3
+Cc 1.8 pF                                            -0.41     45.4
+tail 30 uA, second stage 55 uA                       not run   56.9
+as above, RZ l=30                                    -0.57     69.5           64.1
+as above, RZ l=36                                    not run   65.0           58.1
+as above, Cc 2.7 pF                                  -0.42     58.5
+as above, Cc 1.8 pF, RZ l=10 to 30                   -0.26     19.4 to 41.4
+tail 35 uA, second stage 65 uA, RZ l=26              -0.49     67.9           62.6
+==================================================== ========= ============== ==============
+
+A longer nulling resistor flattens the gain above its zero and pushes the crossover out, so each
+current has its best RZ, while the core bend does not depend on RZ (-0.570 LSB at l=20 and
+l=30, -0.566 at l=60). A smaller Miller capacitor could not be held at 60 degrees without a
+faster second stage, whose XM6 is sized for the offset. The change kept is the row with RZ l=30:
+the tail from 20 to 30 uA (XMT m=24), the second stage from 35 to 55 uA (XM7 m=44), still four
+times each side of the pair so that D2 sits at D1, and RZ from about 13 to 10 kOhm (l=30).
+
+Each attempt was judged on the bend bench (``signoff sim signoff/impcdc.toml bend --corner X``, with
+``--at temp=T --at vdd=V`` where named, schematic). Figures are the bend of the fractional codes in
+LSB, with the bend that includes the preamp's delay (``trip_code_bend``) in parentheses:
+
+================================================= =============== ================= ================ =============== ===============
+Netlist                                           tt              tt, -40 C, 1.62 V tt, 85 C, 1.98 V ss_cold         ff_hot
+================================================= =============== ================= ================ =============== ===============
+first cut                                         -0.668 (-0.719) not run           not run          not run         not run
+1: tail 30 uA, second stage 55 uA, RZ l=30 (kept) -0.302 (-0.392) -0.365 (-0.424)   -0.567 (-0.569)  -0.764 (-0.749) -0.236 (-0.285)
+2: tail 35 uA, second stage 65 uA, RZ l=26        -0.535 (-0.312) not run           not run          -0.718 (-0.436) not run
+================================================= =============== ================= ================ =============== ===============
+
+The integer codes of attempt 1 at tt are -128, +1 and +129. The conversions scatter about the core
+bench by -0.05 to +0.27 LSB (conversion bend less the ramp_lag bend of the same netlist and corner:
++0.18 for the first cut and +0.27, +0.03 and +0.18 for attempt 1 at tt, ss_cold and ff_hot, -0.05
+and -0.04 for attempt 2 at tt and ss_cold), so attempt 2, with a core bend 0.08 LSB smaller than
+attempt 1 at tt, read worse there. It spent 15 uA and 1.5 degrees of the margin at ff_hot for
+0.05 LSB at ss_cold and was not kept.
+
+Attempt 1 holds the other rows (the stability, ota_headroom, noise and current benches, each run
+as ``signoff sim signoff/impcdc.toml BENCH --corner X``, schematic):
+
+==================================== ======== ======== ========
+Row                                  tt       ss_cold  ff_hot
+==================================== ======== ======== ========
+phase_margin (deg)                   69.5     80.1     64.1
+ota_headroom (mV)                    210.5    151.1    247.4
+ota_gain (dB)                        94.7     96.0     87.9
+ota_psrr (dB)                        107.2    104.1    103.5
+noise (LSB)                          0.192    0.162    0.246
+supply_current (uA)                  195.8
+==================================== ======== ======== ========
+
+The headroom at tt, -40 C and 1.62 V is 156.2 mV, and the OTA's follower offset at tt is 12.8 uV
+(ota_headroom bench). The supply current is 148.8 uA analog and 46.8 uA logic (current bench).
+
+The bend is not met at ss_cold, nor at tt with 85 C and 1.98 V, where the lag part alone is -0.895
+LSB. At ss_cold the bias gives each side of the pair 9.55 uA against 14.0 uA at tt and 19.8 uA at
+ff_hot, gm1 is 227 uS against 265 and 310 uS, and the Miller capacitor is at its high corner
+(operating points of the ramp_lag deck, scratch runs), so ωu is lowest at ss_cold and highest at
+ff_hot. The ramp_lag bench gives a core bend of -0.79, -0.57 and -0.42 LSB at ss_cold, tt and
+ff_hot. Since ff_hot sets the phase margin and ss_cold the bend, the tail, the second stage, Cc and
+RZ cannot meet both. Reaching 0.5 LSB at ss_cold needs about 1.6 times its ωu with ff_hot held at 60
+degrees, which takes a bias current that holds up at ss_cold (cdc_bias), less capacitance at SVG, or
+a faster second stage (XM6) that allows a smaller Cc. In one scratch run of the ramp_lag and
+stability decks on attempt 2's currents with the input pair at w=30 l=1.5 (a quarter of its gate
+area), the core bend at ss_cold went from -0.68 to -0.57 LSB and the phase margin at ff_hot from
+62.6 to 66.7 degrees, at the cost of the pair's matching, which holds the offset drift. That pair is
+not part of this change. No third attempt was made, because the screening above leaves no setting of
+these four parts that gains more than 0.1 LSB at ss_cold within the phase margin at ff_hot and the
+supply current.

@@ -251,8 +251,9 @@ noise (LSB)                          0.192    0.162    0.246
 supply_current (uA)                  195.8
 ==================================== ======== ======== ========
 
-The headroom at tt, -40 C and 1.62 V is 156.2 mV, and the OTA's follower offset at tt is 12.8 uV
-(ota_headroom bench). The supply current is 148.8 uA analog and 46.8 uA logic (current bench).
+The headroom at tt, -40 C and 1.62 V is 156.2 mV. The OTA's follower offset is 12.8, -1.3 and
+41.2 uV at tt, ss_cold and ff_hot (ota_headroom bench), so at ff_hot it is now just above the 40 uV
+that the comment at XM6 gives. The supply current is 148.8 uA analog and 46.8 uA logic (current bench).
 
 The bend is not met at ss_cold, nor at tt with 85 C and 1.98 V, where the lag part alone is -0.895
 LSB. At ss_cold the bias gives each side of the pair 9.55 uA against 14.0 uA at tt and 19.8 uA at

@@ -256,17 +256,20 @@ The headroom at tt, -40 C and 1.62 V is 156.2 mV. The OTA's follower offset is 1
 that the comment at XM6 gives. The supply current is 148.8 uA analog and 46.8 uA logic (current bench).
 
 The bend is not met at ss_cold, nor at tt with 85 C and 1.98 V, where the lag part alone is -0.895
-LSB. At ss_cold the bias gives each side of the pair 9.55 uA against 14.0 uA at tt and 19.8 uA at
-ff_hot, gm1 is 227 uS against 265 and 310 uS, and the Miller capacitor is at its high corner
-(operating points of the ramp_lag deck, scratch runs), so ωu is lowest at ss_cold and highest at
-ff_hot. The ramp_lag bench gives a core bend of -0.79, -0.57 and -0.42 LSB at ss_cold, tt and
-ff_hot. Since ff_hot sets the phase margin and ss_cold the bend, the tail, the second stage, Cc and
-RZ cannot meet both. Reaching 0.5 LSB at ss_cold needs about 1.6 times its ωu with ff_hot held at 60
-degrees, which takes a bias current that holds up at ss_cold (cdc_bias), less capacitance at SVG, or
-a faster second stage (XM6) that allows a smaller Cc. In one scratch run of the ramp_lag and
-stability decks on attempt 2's currents with the input pair at w=30 l=1.5 (a quarter of its gate
-area), the core bend at ss_cold went from -0.68 to -0.57 LSB and the phase margin at ff_hot from
-62.6 to 66.7 degrees, at the cost of the pair's matching, which holds the offset drift. That pair is
-not part of this change. No third attempt was made, because the screening above leaves no setting of
-these four parts that gains more than 0.1 LSB at ss_cold within the phase margin at ff_hot and the
-supply current.
+LSB. There the ramp_lag bench gives a core bend of -0.572 LSB, as at 27 C, and the stability bench
+69.6 degrees (``--corner tt --at temp=85 --at vdd=1.98``), so the conversions sit on the core bend
+there, while at 27 C they read 0.27 LSB above it. The figure at tt therefore rests partly on that
+scatter, and the OTA's own share at typical devices is -0.57 LSB. At ss_cold the bias gives each
+side of the pair 9.55 uA against 14.0 uA at tt and 19.8 uA at ff_hot, gm1 is 227 uS against 265 and
+310 uS, and the Miller capacitor is at its high corner (operating points of the ramp_lag deck,
+scratch runs), so ωu is lowest at ss_cold and highest at ff_hot. The ramp_lag bench gives a core
+bend of -0.79, -0.57 and -0.42 LSB at ss_cold, tt and ff_hot. Since ff_hot sets the phase margin and
+ss_cold the bend, the tail, the second stage, Cc and RZ cannot meet both. Reaching 0.5 LSB at
+ss_cold needs about 1.6 times its ωu with ff_hot held at 60 degrees, which takes a bias current that
+holds up at ss_cold (cdc_bias), less capacitance at SVG, or a faster second stage (XM6) that allows
+a smaller Cc. In one scratch run of the ramp_lag and stability decks on attempt 2's currents with
+the input pair at w=30 l=1.5 (a quarter of its gate area), the core bend at ss_cold went from -0.68
+to -0.57 LSB and the phase margin at ff_hot from 62.6 to 66.7 degrees, at the cost of the pair's
+matching, which holds the offset drift. That pair is not part of this change. No third attempt was
+made, because the screening above leaves no setting of these four parts that gains more than 0.1 LSB
+at ss_cold within the phase margin at ff_hot and the supply current.

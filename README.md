@@ -8,10 +8,12 @@ reference drives current through R into C1 while S2 shorts C2. Both capacitors i
 discharge from the opposite reference while T2 is counted at 64 MHz, so N2 = 256(1-Kx) and
 CODE = 256 - N2 = 256·Kx. A production trim sets the count preset and the T1 length.
 
-This is the first transistor cut. Every analog block is a SPICE schematic on the kit's devices, written
-by hand except for two: cdc_rint is typed out by scripts/rint_netlist.py, and cdc_clkdbl was typed out
-by a scratch script while its delays were tuned and then edited by hand. The control logic is
-synthesisable SystemVerilog, run inside ngspice by co-simulation. Nothing is drawn yet.
+Every analog block is a SPICE schematic on the kit's devices, written by hand except for two:
+cdc_rint is typed out by scripts/rint_netlist.py, and cdc_clkdbl was typed out by a scratch script
+while its delays were tuned and then edited by hand. The integrator core cdc_intcore (OTA, R and S1
+to S4) is drawn by layout/cdc_intcore.tcl in Magic from the kit's device generators, and every
+converter bench that holds the core simulates its extracted netlist. The control logic is
+synthesisable SystemVerilog, run inside ngspice by co-simulation.
 
 ## Block diagram
 
@@ -76,42 +78,46 @@ ss_cold, and no ERR in any rail start or mismatch sample.
 
 ## Use
 
-Two commands do all the set-up. One conversion at typical, Kx = +0.25, with the default trim codes,
-printing the code:
+One conversion at typical, Kx = +0.25, with the default trim codes, printing its code:
 
     make convert
 
-The whole test, as CI runs it (packages, logic build, Python tests, `signoff run` on every
+The whole test, as CI runs it (packages, logic build, layout, Python tests, `signoff run` on every
 configuration in signoff/, and the list of open items):
 
     .ci/run
 
-`make test` runs the same tests without installing anything, and `make trim` runs the production trim
-on transistors at typical and records its result in doc/trim_typical.txt.
+`make test` runs the same tests without installing anything. The longer runs are make targets whose
+results are recorded in doc/:
+
+| Target | Runs | Record |
+|---|---|---|
+| `make trim` | the production trim on transistors at typical | doc/trim_typical.txt |
+| `make crossings` | each block's shortest bench and a trimmed conversion at Kx = -0.5 and +0.5 at the four crossings of benches/crossings.toml, on the schematic | doc/crossings.txt |
+| `make layout` | the core's layout, into build/layout | |
+| `make layout-png` | the layout picture | doc/cdc_intcore_layout.png |
 
 ## Tools
 
 The project needs ngspice with XSPICE co-simulation (d_cosim and Icarus's ivlng), Icarus Verilog,
-Yosys with read_slang, OpenSTA, the SKY130 kit under $PDK_ROOT, Python 3 with the packages in
-requirements.txt, and the sign-off command `signoff`, which judges the benches against the
-specification's table. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is on the list of open items in signoff/pending.
+Yosys with read_slang, OpenSTA, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3
+with the packages in requirements.txt, and the sign-off command `signoff`, which judges the benches
+against the specification's table and the drawn core's DRC, LVS and extraction. Only a run whose last
+line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list
+of open items in signoff/pending.
 
-CI runs about 20 to 35 minutes on 8 cores: the whole run that gave the figures above took 1915 s, and
-earlier whole runs took 1051 s to 1884 s, most of it the 38 transistor conversions of the trim, transfer, conversion, current and demo benches,
-which signoff runs side by side. One conversion at ss_cold (TRIM_GAIN 255, Kx = -0.5, Cg = 1 pF, from SOUT = 0 after a 5 us
-power-on reset) took 5 min 19 s of wall time alone in `signoff sim signoff/impcdc.toml conversion
---corner ss_cold`.
+CI_TIME
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file: leaf cells, the parents cdc_intcore, cdc_comp and cdc_afe, and cdc_logic, the bench-side co-simulation of the logic |
+| layout/ | the Magic script that draws cdc_intcore |
 | rtl/ | cdc_ctrl.sv and its co-simulation wrapper |
-| benches/ | ngspice decks and the Python command benches; `signoff run` runs those that a row uses, and the comparator and noise decks run by hand with `signoff sim` |
+| benches/ | ngspice decks and the Python command benches; `signoff run` runs those that a row uses, and the design benches with no row (comparator, OTA and preamp noise, bend, ramp_lag, rint) run by hand with `signoff sim`; crossings.toml adds the crossing corners |
 | impcdc/ | Python: the production trim, transistor conversions, the noise estimate |
-| signoff/ | the configuration, the locked limits, and the open items |
+| signoff/ | the converter's configuration (kind models), the drawn core's (kind analog), the locked limits, and the open items |
 | tests/ | Python tests, Icarus testbenches, planted faults |
-| scripts/ | synthesis and logic power |
-| doc/ | design review, design notes |
+| scripts/ | synthesis, logic power, the crossings runner and the layout picture |
+| doc/ | design review, design notes, recorded runs, the layout picture |

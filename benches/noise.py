@@ -79,7 +79,7 @@ def integrate_resistor():
 def resistor_marks():
     """R's segments in the front run: the schematic's XR, or in an extracted core its res_high_po segments 0.35 um wide."""
     core = re.search(r"(?ims)^\.subckt\s+cdc_intcore\b.*?^\.ends", ngspice.environment_file("SIGNOFF_NETLIST").read_text())
-    if not core:
+    if not core or re.search(r"(?im)^x\S*\s.*\bcdc_rint\s*$", core[0]):
         return [".xcore.xr."]
     marks = []
     for line in core[0].splitlines():

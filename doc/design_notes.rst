@@ -463,3 +463,23 @@ to -0.57 LSB and the phase margin at ff_hot from 62.6 to 66.7 degrees, at the co
 matching, which holds the offset drift. That pair is not part of this change. No third attempt was
 made, because the screening above leaves no setting of these four parts that gains more than 0.1 LSB
 at ss_cold within the phase margin at ff_hot and the supply current.
+
+Noise bench on the schematic core
+---------------------------------
+
+At the crossings (``make crossings``, which runs every bench with ``--schematic``) the noise bench
+stopped at all four with "the extracted cdc_intcore has no segment of R". Once the core was drawn,
+the bench looked for R's segments by their width in the extracted netlist, and the schematic core
+holds R as one instance of cdc_rint instead. The bench now takes that instance where the core has
+one. It then gave 0.167 to 0.247 LSB at the four crossings and still 0.199 LSB on the extracted core at
+tt (``signoff sim signoff/impcdc.toml noise --corner tt``).
+
+Crossings
+---------
+
+``make crossings`` runs the block benches and a trimmed conversion at Kx = -0.5 and +0.5 at four
+crossings of the ranges, on the schematic, and writes doc/crossings.txt. Every run finished and every
+row that applies there was met. The trimmed conversions read within 1 LSB but at ff devices with res
+and cap high, 85 C and 1.98 V, where both Kx = -0.5 and +0.5 read 2 LSB high, at the edge of the
+specification's limit (trimmed at 27 C and 1.8 V in that process, TRIM_GAIN 152, TRIM_OFFSET 27).
+No crossing is a row of its own yet.

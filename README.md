@@ -41,40 +41,51 @@ doc/design_review.rst, and design failures met so far in doc/design_notes.rst.
 
 ## Results
 
-Every figure below is from the schematic, at typical (tt, 1.8 V, 27 C) unless a corner is named, and
-each names the `signoff sim` run that made it, on the design as committed here. CI runs every row at tt, ss_cold and ff_hot, and its
-report (build/signoff/impcdc/spec/table.md) holds the figures of every corner. Rows not met yet, and
-parts not built yet, are in signoff/pending.
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 9a31423 with an
+empty HOME), whose report is build/signoff/impcdc/spec/table.md. Each is the worst over the corners
+where its row runs. The trim, transfer, conversion, current, demo, noise and stability benches
+simulate the extracted integrator core with the rest of the converter as schematics, and the other
+rows stand on schematics alone. signoff's table calls every converter row "schematic", because
+cdc_bias, the comparator and the interface cells are not drawn. Rows not met yet and parts not built
+yet are in signoff/pending.
 
-The worst corner of each row in the whole CI run (`.ci/run` on a clean clone with an empty HOME, on
-the design as committed here; it ended SIGNOFF OPEN, with both planted faults caught and only the rows
-and parts of signoff/pending open; earlier whole runs gave the same figures, but for the preamp rows, whose bench now feeds the preamp from cdc_bias, see the design notes): error_after_trim 1 LSB at ss_cold, noise 0.255 LSB
-at ff_hot, phase_margin 67.8 deg at ff_hot, conversion_time 22.29 us at ff_hot, reference_switch
-713 Ohm at ss_cold, ota_headroom 172 mV at ss_cold, ota_gain 88.5 dB at ff_hot, ota_psrr 104.3 dB at
-ss_cold, preamp_headroom 137 mV at ss_cold, preamp_gain 12.7 at ff_hot, plate_settling 0.025 uV at
-ss_cold, and no ERR in any rail start or mismatch sample.
+That run ended SIGNOFF FAIL for one reason. The conversion bench, which starts the longest
+conversion from SOUT = 0, ran past its default 30 minutes at tt and ff_hot under the full CI load,
+so conversion_time and rail_start_low gave no value there. The benches that convert now allow 90
+minutes. Run alone, the same bench gave the figures in the table (`signoff sim signoff/impcdc.toml
+conversion --corner ss_cold`, and `signoff sim signoff/impcdc.toml conversion --corner tt,ff_hot` after
+the change, 11 minutes for both on two cores). Every other item of that run was met or is in
+signoff/pending, the drawn core's configuration ended SIGNOFF PASS, and all three planted faults
+were caught.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| transfer_typical | -2 to +2 LSB | -1 LSB: codes -129, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, after the trim on transistors (TRIM_GAIN 156, TRIM_OFFSET 27) | `signoff sim signoff/impcdc.toml transfer --corner tt` |
-| error_after_trim | -2 to +2 LSB | 0 LSB: code 128 at Kx = +0.5, Cg = 0, after the trim at 27 C and 1.8 V (TRIM_GAIN 90, TRIM_OFFSET 26) | `signoff sim signoff/impcdc.toml trim --corner tt` |
-| conversion_time | at most 25 us | 20.89 us at ss_cold, TRIM_GAIN 255, Kx = -0.5, Cg = 1 pF, from SOUT = 0 | `signoff sim signoff/impcdc.toml conversion --corner ss_cold` |
-| supply_current | at most 220 uA | 164.8 uA: analog 117.9 uA, logic 46.8 uA from OpenSTA on the synthesised netlist with the conversion's activity | `signoff sim signoff/impcdc.toml current --corner tt` |
-| noise | at most 0.4 LSB | 0.198 LSB rms, an estimate from .noise | `signoff sim signoff/impcdc.toml noise --corner tt` |
-| phase_margin | at least 60 deg | 73.5 deg, the least of S2 open and closed, Kx = -0.5 and +0.5, Cg = 0 and 1 pF | `signoff sim signoff/impcdc.toml stability --corner tt` |
-| startup | at most 5 us | 0 us: the bias settles before the 100 us supply ramp reaches 95% | `signoff sim signoff/impcdc.toml startup --corner tt` |
-| logic_bench | 0 failures | 0 | `signoff sim signoff/impcdc.toml logic --corner tt` |
-| autozero_mismatch_errors, autozero_directions (own) | ERR 0 in every sample; share up 0.25 to 0.75 | ERR 0 in 4 of 4 mismatch samples, code 48 in each; 2 of 4 coarse autozeros ramped up (read from the run's waveforms, before the bench printed the direction) | `signoff sim signoff/impcdc.toml demo --corner tt --samples 4` |
-| plate_settling (own) | at most 25 uV | 0.006 uV | `signoff sim signoff/impcdc.toml trim --corner tt` |
-| rail_start_high (own) | 0 | 0: ERR low in the first conversion from SOUT = VDDA | `signoff sim signoff/impcdc.toml trim --corner tt` |
-| rail_start_low (own) | 0 | 0: ERR low in the first conversion from SOUT = 0 at ss_cold | `signoff sim signoff/impcdc.toml conversion --corner ss_cold` |
-| reference_switch (own) | at most 1000 Ohm | 646 Ohm | `signoff sim signoff/impcdc.toml switches --corner tt` |
-| ota_headroom (own) | at least 50 mV | 240 mV; 180 mV at -40 C and 1.62 V | `signoff sim signoff/impcdc.toml ota_headroom --corner tt` |
-| ota_gain, ota_psrr (own) | at least 80 dB, 75 dB | 95.2 dB, 107.4 dB | `signoff sim signoff/impcdc.toml ota_headroom --corner tt` |
-| preamp_headroom (own) | at least 50 mV | 202.5 mV; 156.8 mV at -40 C and 1.62 V, with the preamp on cdc_bias | `signoff sim signoff/impcdc.toml preamp_headroom --corner tt` |
-| preamp_gain (own) | at least 10 | 15.49 | `signoff sim signoff/impcdc.toml preamp_headroom --corner tt` |
-| error_after_trim_model, inl, residual_offset, offset_before_trim, model_agreement | see the specification | not run: the model and the mismatch bench are not written yet | pending |
+| error_after_trim | -2 to +2 LSB | 2 LSB (code 130 at Kx = +0.5 after the trim at 27 C and 1.8 V) | ff_hot |
+| transfer_typical | -2 to +2 LSB | 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 155, TRIM_OFFSET 19) | tt |
+| transfer_bend (own) | -0.5 to +0.5 LSB | -0.725 LSB, not met (pending) | tt |
+| noise | at most 0.4 LSB | 0.258 LSB rms, an estimate from .noise | ff_hot |
+| phase_margin | at least 60 deg | 72.1 deg | ss_cold |
+| core_phase_margin (drawn core alone) | at least 60 deg | 72.1 deg | ss_cold |
+| startup | at most 5 us | 0 us after the 100 us ramp reaches 95% | all |
+| conversion_time | at most 25 us | 21.11 us (run alone; 20.86 us at tt, 20.61 us at ss_cold) | ff_hot |
+| supply_current | at most 220 uA | 197.4 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
+| logic_bench | 0 failures | 0 | |
+| reference_switch (own) | at most 1000 Ohm | 712.5 Ohm | ss_cold |
+| ota_headroom (own) | at least 50 mV | 151.1 mV; 156.1 mV at tt, -40 C, 1.62 V | ss_cold |
+| ota_gain, ota_psrr (own) | at least 80 dB, 75 dB | 90.5 dB, 107.0 dB | ff_hot |
+| preamp_headroom (own) | at least 50 mV | 137.3 mV; 156.8 mV at tt, -40 C, 1.62 V | ss_cold |
+| preamp_gain (own) | at least 10 | 12.7 | ff_hot |
+| plate_settling (own) | at most 25 uV | 0.055 uV | ss_cold |
+| autozero_mismatch_errors, autozero_directions (own) | ERR 0 in every sample; share up 0.25 to 0.75 | ERR 0 in 4 of 4 samples; 3 of 4 ramped up | tt |
+| ota_offset_drift (own) | at most 60 uV in each of 20 seeds | 31.9 uV | tt, seed 10 |
+| autozero_reach (own) | at most 64 clocks in each of 20 seeds | 13.2 clocks | tt, seed 3 |
+| rail_start_high, rail_start_low (own) | ERR 0 | 0 (rail_start_low from the runs alone) | |
+| error_after_trim_model, inl, residual_offset, offset_before_trim, model_agreement | see the specification | not run: the model is not written yet | pending |
 | flow_slack, flow_violations | see the specification | not run: the flow script is not written yet | pending |
+
+The drawn core measures 52,735 um2 with 1,914 fF of extracted wiring, passes DRC in KLayout and
+Magic and LVS with 96 devices and 14 ports (`signoff run signoff/cdc_intcore.toml`). Its picture is
+doc/cdc_intcore_layout.png.
 
 ## Use
 
@@ -106,7 +117,12 @@ against the specification's table and the drawn core's DRC, LVS and extraction. 
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list
 of open items in signoff/pending.
 
-CI_TIME
+The last whole CI run took 3854 s on 8 cores, against the 30 minutes that CI aims at, most of it the
+46 transistor conversions of the trim, transfer, conversion, current and demo benches, which signoff
+runs side by side with three ngspice jobs each. Other work was running on the machine during its
+first 15 minutes. One extracted conversion at ss_cold (TRIM_GAIN 255, Kx = -0.5, Cg = 1 pF, from
+SOUT = 0 after a 5 us power-on reset) took about 9 minutes of wall time alone in `signoff sim
+signoff/impcdc.toml conversion --corner ss_cold`, and one trim reading at tt about 4.5 minutes.
 
 ## Files
 

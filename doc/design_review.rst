@@ -144,7 +144,13 @@ where that run is still missing.
        of -0.91 LSB, and the same converter lay 0.65 to 0.88 LSB below its own line at -40 C and
        85 C with 1.62 V and 1.98 V.
      - high
-     - BEND_FIX
+     - The bend is mostly the integrator's lag 1/(F wu) on the T2 ramp, with F lowest at Kx = -0.5
+       (design notes). The OTA's tail went from 20 to 30 uA and its second stage from 35 to 55 uA,
+       with the nulling resistor at about 10 kOhm. The bend bench gave -0.30 LSB at tt on the first
+       mirror, but -0.51 LSB with the larger mirror that holds the offset drift and -0.53 LSB with a
+       2.7 pF Miller capacitor, and the transfer bench on the extracted core -0.725 LSB. The row is
+       open after these three attempts, because the core's own bend is -0.79 LSB at ss_cold and
+       0.5 LSB there needs about 1.6 times the unity-gain frequency.
      - Row transfer_bend (second difference of the trimmed fractional codes, at most 0.5 LSB) in the
        transfer bench at tt. The crossings convert at Kx = -0.5 and +0.5 (``make crossings``).
    * - 18

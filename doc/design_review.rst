@@ -174,7 +174,8 @@ where that run is still missing.
        cold.
      - medium
      - Mirror from w=36 l=6 to w=72 l=12, the same overdrive at half the gm3/gm1 slope per unit
-       of mismatch. The mirror pole falls from 7.05 to 1.84 MHz at tt and the phase margin rises.
+       of mismatch. The mirror pole fell from 7.05 to 1.84 MHz at tt with the first tail current, and
+       the phase margin rose.
      - Row ota_offset_drift (``benches/ota_offset.sp``, 20 seeds at tt, worst 42.2 uV, against
        79.4 uV before) and row autozero_reach (``benches/autozero_reach.sp``, 20 seeds, worst
        13.3 clocks of the slowest coarse ramp against 64).

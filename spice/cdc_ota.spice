@@ -32,7 +32,7 @@ XM11 VC VC TAIL VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=6 ad=0.29 as=0.29 pd=2.58
 * mirror load, low overdrive for headroom cold
 * Its threshold mismatch reaches the input through gm3/gm1, which rises about 7% from 27 C, 1.8 V to
 * -40 C, 1.62 V, so the offset drift falls as 1/l at a given overdrive. l=12 holds every seed to the
-* 60 uV share, where l=6 drifted up to 79 uV. The gate puts the mirror pole near 1.8 MHz on D1 (tt).
+* 60 uV share, where l=6 drifted up to 79 uV. The gate put the mirror pole near 1.8 MHz on D1 (tt, 20 uA tail).
 XM3 D1 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=72 l=12 ad=20.88 as=20.88 pd=144.58 ps=144.58
 XM4 D2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=72 l=12 ad=20.88 as=20.88 pd=144.58 ps=144.58
 
@@ -45,7 +45,8 @@ XM6 OUT D2 VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=9
 XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * nulling resistor, about 10 kOhm, above 1/gm of XM6 so that the zero lies in the left half plane near the crossover
-* A longer one flattens the gain above the zero and pushes the crossover out: l=36 left 58 degrees at ff_hot.
+* A longer one flattens the gain above the zero and pushes the crossover out: l=36 left 58 degrees at ff_hot
+* with the first mirror.
 XRZ D2 CZ VSSA sky130_fd_pr__res_high_po w=1 l=30
 
 .ends cdc_ota

@@ -7,8 +7,9 @@ CELL_MODELS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 GATE_MODELS := -DFUNCTIONAL -DUNIT_DELAY=\#0 $(CELL_MODELS)/primitives.v $(CELL_MODELS)/sky130_fd_sc_hd.v
 
 RTL_BUILD := build/rtl
-RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases
+RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases tb_cdc_ctrl_cases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
+TEST_DEFINES := -DLOGIC_CASES=\"$(CURDIR)/tests/cases/logic_cases.csv\"
 
 .PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power layout layout-png
 
@@ -46,10 +47,10 @@ doc/cdc_intcore_layout.png: build/layout/cdc_intcore.gds scripts/layout_png.py
 # logic tests, on the RTL and on the synthesised netlist
 $(RTL_BUILD)/%.rtl.vvp: tests/rtl/%.sv rtl/cdc_ctrl.sv $(TEST_MODELS)
 	@mkdir -p $(@D)
-	$(IVERILOG) -s $* -o $@ rtl/cdc_ctrl.sv $(TEST_MODELS) $<
+	$(IVERILOG) $(TEST_DEFINES) -s $* -o $@ rtl/cdc_ctrl.sv $(TEST_MODELS) $<
 
 $(RTL_BUILD)/%.gates.vvp: tests/rtl/%.sv $(RTL_BUILD)/cdc_ctrl.syn.v $(TEST_MODELS)
-	$(IVERILOG) $(GATE_MODELS) -s $* -o $@ $(RTL_BUILD)/cdc_ctrl.syn.v $(TEST_MODELS) $<
+	$(IVERILOG) $(GATE_MODELS) $(TEST_DEFINES) -s $* -o $@ $(RTL_BUILD)/cdc_ctrl.syn.v $(TEST_MODELS) $<
 
 rtl-test: $(foreach test,$(RTL_TESTS),$(RTL_BUILD)/$(test).rtl.vvp $(RTL_BUILD)/$(test).gates.vvp)
 	@for image in $^; do echo "$$image"; vvp -n $$image || exit 1; done

@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-TESTS = ("tb_cdc_ctrl_reset", "tb_cdc_ctrl_phases")
+TESTS = ("tb_cdc_ctrl_reset", "tb_cdc_ctrl_phases", "tb_cdc_ctrl_cases")
 
 # the self-checking benches on the RTL and on the synthesised netlist
 build = subprocess.run(["make", "-s", "-C", str(ROOT), *(f"build/rtl/{test}.{view}.vvp" for test in TESTS for view in ("rtl", "gates"))],

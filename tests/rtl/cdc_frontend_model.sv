@@ -35,12 +35,19 @@ module cdc_frontend_model #(
     logic pulse = 1'b0;
     integer conflicts = 0;
 
-    initial begin
-        void'($value$plusargs("kx=%f", kx));
-        void'($value$plusargs("cg_pf=%f", cg_pf));
+    // sensor state, which a testbench can also change between conversions
+    task sensor(input real new_kx, input real new_cg_pf);
+        kx = new_kx;
+        cg_pf = new_cg_pf;
         c1 = (C0_PF * (1.0 + kx) + CP_PF) * 1e-12;
         c2 = (C0_PF * (1.0 - kx) + CP_PF) * 1e-12;
         cg = cg_pf * 1e-12;
+    endtask
+
+    initial begin
+        void'($value$plusargs("kx=%f", kx));
+        void'($value$plusargs("cg_pf=%f", cg_pf));
+        sensor(kx, cg_pf);
         CMP = 1'b0;
     end
 

@@ -132,8 +132,8 @@ signoff/impcdc.toml conversion --corner ss_cold`, and one trim reading at tt abo
 | layout/ | the Magic script that draws cdc_intcore |
 | rtl/ | cdc_ctrl.sv and its co-simulation wrapper |
 | benches/ | ngspice decks and the Python command benches; `signoff run` runs those that a row uses, and the design benches with no row (comparator, OTA and preamp noise, bend, ramp_lag, rint) run by hand with `signoff sim`; crossings.toml adds the crossing corners |
-| impcdc/ | Python: the production trim, transistor conversions, the noise estimate |
+| impcdc/ | Python: the logic's counting rules, the production trim, transistor conversions, the noise estimate |
 | signoff/ | the converter's configuration (kind models), the drawn core's (kind analog), the locked limits, and the open items |
-| tests/ | Python tests, Icarus testbenches, planted faults |
+| tests/ | Python tests, Icarus testbenches, the logic cases that both run (cases/), planted faults |
 | scripts/ | synthesis, logic power, the crossings runner and the layout picture |
 | doc/ | design review, design notes, recorded runs, the layout picture |

@@ -180,8 +180,7 @@ module tb_cdc_ctrl_cases;
                 if (column == 2 && text == "none") begin
                     row[column] = NEVER;
                     never = 1'b1;
-                end
-                else begin
+                end else begin
                     read_integer(text, good, value);
                     row[column] = value;
                     garbled = !good;
@@ -195,6 +194,7 @@ module tb_cdc_ctrl_cases;
                 continue;
             end
 
+            // N2 has no port, so the n2 column is held only through CODE and ERR
             convert(row[0], row[1], row[2], row[3], row[5], row[6]);
         end
         if (file != 0) $fclose(file);

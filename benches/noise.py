@@ -125,6 +125,7 @@ def main():
         print(f"{name}_lsb = {figures[name]:.4f}")
         print(f"{name}_lsb_from_10hz = {math.sqrt(wider) / lsb_volts:.4f}")
     print(f"resistor_lsb = {resistor_lsb:.4f}")
+    print(f"lsb_uv = {lsb_volts * 1e6:.3f}")
     total = math.sqrt(resistor_lsb ** 2 + figures["integrator"] ** 2 + figures["preamp"] ** 2)
     print(f"noise_lsb = {total:.4f}")
 

@@ -1,6 +1,6 @@
-"""The production trim run on transistor conversions."""
+"""The production trim, run on transistor conversions and on the model."""
 
-from . import converter, trim
+from . import converter, model, trim
 
 # states at both ends of the range, so that Kx = 0 lies between them and no error is extrapolated
 READ_STATES = (-0.5, 0.5)
@@ -31,3 +31,23 @@ def convert(kx, cg, result, prefix, temp=None, vdd=None, sout_start=None):
     setups = [converter.Setup(converter.Sensor(value, cg=cg), trim_gain=result.trim_gain, trim_offset=result.trim_offset,
                               sout_start=sout_start) for value in kx]
     return [conversions[0] for conversions in converter.simulate(setups, prefix, temp, vdd)]
+
+
+def model_readings(blocks, cg, rng, noise):
+    """The same readings on the model's quantized, noisy codes, as the code file that the trim reads."""
+    rows = ["kx,trim_gain,trim_offset,code,err"]
+    for kx in READ_STATES:
+        for gain in READ_GAINS:
+            conversion = model.convert(blocks, model.Sensor(kx, cg=cg), gain, READ_OFFSET, rng, noise)
+            rows.append(f"{kx},{gain},{READ_OFFSET},{conversion.code},{conversion.err}")
+    return "\n".join(rows) + "\n"
+
+
+def trim_on_model(blocks, cg, rng, noise):
+    return trim.trim(trim.read_codes(model_readings(blocks, cg, rng, noise), "model readings"))
+
+
+def mean_error(blocks, kx, cg, result, rng, noise, conversions=32):
+    """Mean code less 256*Kx over noisy conversions, and whether any ended with ERR."""
+    found = [model.convert(blocks, model.Sensor(kx, cg=cg), result.trim_gain, result.trim_offset, rng, noise) for _ in range(conversions)]
+    return sum(conversion.code for conversion in found) / conversions - 256 * kx, any(conversion.err for conversion in found)

@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from impcdc import blocks, production
+from impcdc import blocks, ngspice, production
 
 TRIM = (production.TRIM_TEMP, production.TRIM_VDD)
 EXTREMES = [(-40, 1.62), (-40, 1.98), (85, 1.62), (85, 1.98)]
@@ -38,6 +38,8 @@ for cg in LOADS:
     means = [production.mean_error(found[0], kx, cg, result, rng, noise)[0] + 256 * kx for kx in LINEARITY]
     line = [means[0] + (means[-1] - means[0]) * (kx - LINEARITY[0]) / (LINEARITY[-1] - LINEARITY[0]) for kx in LINEARITY]
     inl = max((mean - straight for mean, straight in zip(means, line)), key=abs)
+    rows = ["kx,mean_code,endpoint_line"] + [f"{kx:.6f},{mean:.4f},{straight:.4f}" for kx, mean, straight in zip(LINEARITY, means, line)]
+    (ngspice.work_folder() / f"transfer_{load}.csv").write_text("\n".join(rows) + "\n")
     print(f"inl_{load} = {inl:.3f}")
     print(f"inl_lsb = {abs(inl):.3f}")
 

@@ -173,8 +173,7 @@ set rows {
     {{n VDDA {{interdigit ota.XM3 ota.XM4} ota.XM6 ota.XM9 ota.XM10}}}
     {{p VSSA {{centroid ota.XM1 ota.XM2}}} {p VSSA {ota.XMC1 ota.XMC2 ota.XM11}}}
     {{p VSSA {s2.XMIN s2.XS1N s2.XS2N s2.XH1N s3.XMIN s3.XSN s4.XMIN s4.XSCN s4.XSVN}}
-     {n SVG {s2.XS1P}} {n SCP {s2.XS2P}}
-     {n VDDA {s2.XMIP s2.XH1P s3.XMIP s3.XSP s4.XMIP s4.XSCP s4.XSVP}}}
+     {n VDDA {s2.XS1P s2.XS2P s2.XMIP s2.XH1P s3.XMIP s3.XSP s4.XMIP s4.XSCP s4.XSVP}}}
     {{none - {r.XR}}}
     {{p VSSA {s1.XMD1N s1.XMD2N s1.XMD3N s1.XMD4N s1.XMP1N s1.XMP2N s1.XMP3N s1.XMN1N s1.XMN2N s1.XMN3N
               s1.XMC1N s1.XMC2N s1.XMC3N s1.XMC4N s1.XMC5N s1.XMC6N s1.XMC7N s1.XSP1N s1.XSN1N s1.XSC1N}}}

@@ -1,0 +1,142 @@
+import dataclasses
+import random
+
+import pytest
+
+from impcdc import blocks, logic, model, ngspice, production
+
+# T1 of 256 clocks and a preset of 256, where CODE = 256 - N2
+NOMINAL_GAIN = 64
+CURRENT = 0.25 / 2.5e6
+
+IDEAL = blocks.Blocks(temp=27, vdd=1.8, vos=0.0, i1=CURRENT, i2=CURRENT, a0=1e12, unity=1e18, c_sum=0.0, r_delay=0.0,
+                      leak_t1=0.0, leak_svg=0.0, leak_scp=0.0, inject_svg=0.0, inject_scp=0.0, comparator_offset=0.0,
+                      comparator_lag=0.0, eval_after_edge=0.0, pulse_width=1e-15)
+
+
+def fraction(parameters, sensor, trim_gain=NOMINAL_GAIN, trim_offset=0):
+    return model.convert(parameters, sensor, trim_gain, trim_offset, random.Random(1)).fraction
+
+
+@pytest.mark.parametrize("kx", [-0.5, -0.25, 0.0, 0.125, 0.5])
+def test_ideal_code(kx):
+    sensor = model.Sensor(kx, cp=0.0)
+    c1, c2 = sensor.c1, sensor.c2
+    assert fraction(IDEAL, sensor) == pytest.approx(256 * (c1 - c2) / (c1 + c2), abs=1e-3)
+
+
+@pytest.mark.parametrize("kx", [-0.5, 0.25, 0.5])
+def test_strays_scale_the_code(kx):
+    sensor = model.Sensor(kx, cp=0.2e-12)
+    assert fraction(IDEAL, sensor) == pytest.approx(256 * kx / (1 + 0.2 / 4), abs=1e-3)
+
+
+@pytest.mark.parametrize("beta", [1.01, 0.99])
+@pytest.mark.parametrize("kx", [0.25, 0.5, -0.25])
+def test_reference_asymmetry(beta, kx):
+    sensor = model.Sensor(kx, cp=0.0)
+    parameters = dataclasses.replace(IDEAL, i2=CURRENT * beta)
+    ideal = 256 * kx
+    relative = (fraction(parameters, sensor) - ideal) / ideal
+    t1 = 256
+    t2 = t1 * sensor.c2 / (sensor.c1 + sensor.c2)
+    assert relative == pytest.approx((2 * t2 / t1) * (beta - 1) / kx, rel=0.02)
+
+
+def test_common_plate_load_lowers_the_gain():
+    loaded = fraction(IDEAL, model.Sensor(0.5, cp=0.0, cg=1e-12)) - fraction(IDEAL, model.Sensor(-0.5, cp=0.0, cg=1e-12))
+    # T2 = T1 C2 / (C1 + C2 + Cg), so the span of N2 shrinks by (C1 + C2) / (C1 + C2 + Cg)
+    assert loaded == pytest.approx(256 * 8 / 9, abs=1e-3)
+
+
+def test_trim_pins_move_the_code_exactly():
+    sensor = model.Sensor(0.25, cp=0.0)
+    base = fraction(IDEAL, sensor)
+    assert fraction(IDEAL, sensor, trim_offset=10) - base == pytest.approx(10, abs=1e-6)
+    # two more half clocks of T1 lengthen T2 by 2 * C2/(C1 + C2) half clocks
+    assert base - fraction(IDEAL, sensor, trim_gain=NOMINAL_GAIN + 2) == pytest.approx(2 * sensor.c2 / (sensor.c1 + sensor.c2), abs=1e-6)
+
+
+def test_codes_follow_the_logic():
+    rng = random.Random(3)
+    for kx, offset in [(0.5, 63), (-0.5, -64), (0.0, 0), (0.25, -20)]:
+        conversion = model.convert(IDEAL, model.Sensor(kx), NOMINAL_GAIN, offset, rng)
+        assert (conversion.code, conversion.err) == logic.result(conversion.n2, offset)
+    # a full-scale sensor with the highest preset saturates high and flags ERR
+    conversion = model.convert(IDEAL, model.Sensor(0.9, cp=0.0), NOMINAL_GAIN, 63, rng)
+    assert (conversion.code, conversion.err) == (255, 1)
+
+
+def test_count_is_the_first_evaluation_past_the_crossing():
+    rng = random.Random(5)
+    for kx in (-0.4, 0.1, 0.3):
+        conversion = model.convert(IDEAL, model.Sensor(kx), NOMINAL_GAIN, 0, rng)
+        assert 0 < (256 - conversion.fraction) - conversion.n2 + 1 <= 1 + 1e-9
+
+
+def test_sensor_that_never_fires_flags_err():
+    # a leak larger than the T2 current: SOUT never climbs back to the threshold
+    parameters = dataclasses.replace(IDEAL, leak_svg=2 * CURRENT)
+    conversion = model.convert(parameters, model.Sensor(0.0), NOMINAL_GAIN, 0, random.Random(1))
+    assert conversion.err == 1 and conversion.n2 == logic.N2_MAX and conversion.code == -256
+
+
+def test_offset_beyond_the_autozero_flags_err():
+    parameters = dataclasses.replace(IDEAL, vos=0.2)
+    conversion = model.convert(parameters, model.Sensor(0.0), NOMINAL_GAIN, 0, random.Random(1))
+    assert conversion.err == 1
+
+
+def test_integrator_lag_bends_the_transfer_downward():
+    slow = dataclasses.replace(IDEAL, unity=2 * 3.14159 * 10e6, c_sum=1.5e-12)
+    codes = [fraction(slow, model.Sensor(kx)) for kx in (-0.5, 0.0, 0.5)]
+    assert codes[0] + codes[2] - 2 * codes[1] < -0.1
+
+
+def test_trim_on_the_ideal_model():
+    rng = random.Random(11)
+    noise = model.Noise(integrator_lsb=0.15, comparator_lsb=0.15)
+    result = production.trim_on_model(IDEAL, 1e-12, rng, noise)
+    for kx in (-0.5, 0.0, 0.5):
+        error, err = production.mean_error(IDEAL, kx, 1e-12, result, rng, noise, conversions=256)
+        assert not err
+        assert abs(error) < 0.5
+
+
+LOGS = {
+    "core": "vos = 1.0e-05\ni1 = 9.95e-08\ni2 = 9.96e-08\n",
+    "loop": "a0 = 1.0e+05\nloop_mid_100k = 60.0\nloop_end_100k = 50.0\n",
+    "resistor": "r_delay = 3.7e-08\n",
+    "switches": "inject_svg = -3.5e-15\ninject_scp = -6.3e-15\nleak_into_svg = -1e-10\nleak_into_scp = 5e-10\nleak_t1 = 3.6e-12\n",
+    "comparator": "comparator_offset = 1e-05\ncomparator_lag = 8.6e-08\neval_after_edge = 1.7e-09\npulse_width = 3.2e-09\n",
+}
+
+
+def test_parameters_from_logs():
+    parameters = blocks.parameters(LOGS, 27, 1.8)
+    assert parameters.vos == 1e-5 and parameters.r_delay == 3.7e-8
+    # two loop gains at 100 kHz give wu and the summing node's capacitance
+    omega = 2 * 3.141592653589793 * 100e3
+    for gain, kx in ((60.0, 0.0), (50.0, 0.5)):
+        feedback = blocks.feedback_pair(kx)
+        assert parameters.unity * feedback / (feedback + parameters.c_sum) / omega == pytest.approx(gain, rel=1e-9)
+
+
+@pytest.mark.parametrize("deck", sorted(LOGS))
+def test_missing_parameter_fails(deck):
+    logs = dict(LOGS)
+    logs[deck] = "\n".join(logs[deck].splitlines()[1:])
+    with pytest.raises(ngspice.SimulationError):
+        blocks.parameters(logs, 27, 1.8)
+
+
+def test_garbled_parameter_fails():
+    logs = dict(LOGS, core="vos = 1.0e-05\ni1 = nan\ni2 = 9.96e-08\n")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.parameters(logs, 27, 1.8)
+
+
+def test_loop_gains_without_a_unity_frequency_fail():
+    logs = dict(LOGS, loop="a0 = 1.0e+05\nloop_mid_100k = 50.0\nloop_end_100k = 60.0\n")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.parameters(logs, 27, 1.8)

@@ -10,7 +10,7 @@ RTL_BUILD := build/rtl
 RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
 
-.PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power layout layout-png
+.PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power flow layout layout-png
 
 all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v layout
 
@@ -56,6 +56,10 @@ rtl-test: $(foreach test,$(RTL_TESTS),$(RTL_BUILD)/$(test).rtl.vvp $(RTL_BUILD)/
 
 logic-power:
 	python3 scripts/logic_power.py
+
+# the kit's OpenROAD flow on the logic, into build/flow
+flow:
+	scripts/cdc_ctrl_flow.sh build/flow
 
 # whole test, as CI runs it
 test: all pytest signoff

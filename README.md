@@ -81,11 +81,22 @@ were caught.
 | autozero_reach (own) | at most 64 clocks in each of 20 seeds | 13.2 clocks | tt, seed 3 |
 | rail_start_high, rail_start_low (own) | ERR 0 | 0 (rail_start_low from the runs alone) | |
 | error_after_trim_model, inl, residual_offset, offset_before_trim, model_agreement | see the specification | not run: the model is not written yet | pending |
-| flow_slack, flow_violations | see the specification | not run: the flow script is not written yet | pending |
+| flow_slack | at least 0 ns | 0.128 ns, removal of the internal reset (run alone, see below) | fast corner |
+| flow_violations | at most 0 | 0 routing DRC and antenna violations (run alone) | |
 
 The drawn core measures 52,735 um2 with 1,914 fF of extracted wiring, passes DRC in KLayout and
 Magic and LVS with 96 devices and 14 ports (`signoff run signoff/cdc_intcore.toml`). Its picture is
 doc/cdc_intcore_layout.png.
+
+The control logic is placed and routed by the kit's OpenROAD flow (`make flow`, configuration and SDC
+in flow/cdc_ctrl), which repairs timing at a slow corner (ss, -40 C, 1.60 V) and a fast one (ff, -40 C,
+1.95 V) together. The flow bench then times the routed layout at each corner alone, with a 5% derate
+and the extracted RC raised by 11% at the slow corner and lowered by 11% at the fast one, and counts
+the router's DRC violations and the antenna violations. On commit d5228a6 (`signoff sim
+signoff/impcdc.toml flow --corner tt`) the flow took 2.8 minutes on two cores and gave 459 cells in
+3,791 um2 on a die of 8,066 um2. The worst setup slack was 0.456 ns at the slow corner, on the path
+from TRIM_GAIN to the falling-edge end of T1, and the worst hold slack 0.128 ns at the fast corner.
+No routing or antenna violation was left.
 
 ## Use
 
@@ -106,16 +117,17 @@ results are recorded in doc/:
 | `make trim` | the production trim on transistors at typical | doc/trim_typical.txt |
 | `make crossings` | each block's shortest bench and a trimmed conversion at Kx = -0.5 and +0.5 at the four crossings of benches/crossings.toml, on the schematic | doc/crossings.txt |
 | `make layout` | the core's layout, into build/layout | |
+| `make flow` | the OpenROAD flow of the control logic, into build/flow | |
 | `make layout-png` | the layout picture | doc/cdc_intcore_layout.png |
 
 ## Tools
 
-The project needs ngspice with XSPICE co-simulation (d_cosim and Icarus's ivlng), Icarus Verilog,
-Yosys with read_slang, OpenSTA, Magic, Netgen and KLayout, the SKY130 kit under $PDK_ROOT, Python 3
-with the packages in requirements.txt, and the sign-off command `signoff`, which judges the benches
-against the specification's table and the drawn core's DRC, LVS and extraction. Only a run whose last
-line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list
-of open items in signoff/pending.
+The project needs ngspice with XSPICE co-simulation (d_cosim and Icarus's ivlng), Icarus Verilog, Yosys
+with read_slang, OpenSTA, OpenROAD and its flow scripts (ORFS, under $FLOW_HOME), Magic, Netgen and
+KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and the
+sign-off command `signoff`, which judges the benches against the specification's table and the drawn
+core's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 The last whole CI run took 3854 s on 8 cores, against the 30 minutes that CI aims at, most of it the
 46 transistor conversions of the trim, transfer, conversion, current and demo benches, which signoff
@@ -131,6 +143,7 @@ signoff/impcdc.toml conversion --corner ss_cold`, and one trim reading at tt abo
 | spice/ | one hand-written subcircuit a file: leaf cells, the parents cdc_intcore, cdc_comp and cdc_afe, and cdc_logic, the bench-side co-simulation of the logic |
 | layout/ | the Magic script that draws cdc_intcore |
 | rtl/ | cdc_ctrl.sv and its co-simulation wrapper |
+| flow/ | the OpenROAD flow's configuration, SDC and post-CTS step for cdc_ctrl |
 | benches/ | ngspice decks and the Python command benches; `signoff run` runs those that a row uses, and the design benches with no row (comparator, OTA and preamp noise, bend, ramp_lag, rint) run by hand with `signoff sim`; crossings.toml adds the crossing corners |
 | impcdc/ | Python: the production trim, transistor conversions, the noise estimate |
 | signoff/ | the converter's configuration (kind models), the drawn core's (kind analog), the locked limits, and the open items |

@@ -11,7 +11,7 @@ RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases tb_cdc_ctrl_cases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
 TEST_DEFINES := -DLOGIC_CASES=\"$(CURDIR)/tests/cases/logic_cases.csv\"
 
-.PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power layout layout-png
+.PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power flow layout layout-png
 
 all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v layout
 
@@ -57,6 +57,10 @@ rtl-test: $(foreach test,$(RTL_TESTS),$(RTL_BUILD)/$(test).rtl.vvp $(RTL_BUILD)/
 
 logic-power:
 	python3 scripts/logic_power.py
+
+# the kit's OpenROAD flow on the logic, into build/flow
+flow:
+	scripts/cdc_ctrl_flow.sh build/flow
 
 # whole test, as CI runs it
 test: all pytest signoff

@@ -1,11 +1,14 @@
+import random
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from impcdc import production
+from impcdc import blocks, model, production
 
 POINTS = (-0.5, 0.0, 0.5)
 CG = 1e-12
+DRAWS = 16
+SEED = 20261224
 
 result = production.trim_on_transistors(cg=CG)
 print(f"trim_gain = {result.trim_gain}")
@@ -27,3 +30,14 @@ bend = fractions[0] + fractions[2] - 2 * fractions[1]
 if bend != bend:
     sys.exit("a conversion gave no crossing time, so the bend can't be told")
 print(f"bend_lsb = {bend:.3f}")
+
+# the model at the same trim codes, without noise and averaged over the fine autozero's phase
+(parameters,) = blocks.simulate([(None, None)])
+print(f"# {parameters}")
+rng = random.Random(SEED)
+for kx, fraction in zip(POINTS, fractions):
+    sensor = model.Sensor(kx, cg=CG)
+    predicted = sum(model.convert(parameters, sensor, result.trim_gain, result.trim_offset, rng).fraction for _ in range(DRAWS)) / DRAWS
+    name = f"{'m' if kx < 0 else 'p'}{abs(kx) * 100:03.0f}"
+    print(f"model_fraction_{name} = {predicted:.3f}")
+    print(f"model_delta_lsb = {predicted - fraction:.3f}")

@@ -483,3 +483,40 @@ row that applies there was met. The trimmed conversions read within 1 LSB but at
 and cap high, 85 C and 1.98 V, where both Kx = -0.5 and +0.5 read 2 LSB high, at the edge of the
 specification's limit (trimmed at 27 C and 1.8 V in that process, TRIM_GAIN 152, TRIM_OFFSET 27).
 No crossing is a row of its own yet.
+
+S2's pmos wells and a supply-dependent plate charge
+---------------------------------------------------
+
+The first run of the model bench (``signoff sim signoff/impcdc.toml model --corner ss_cold``) gave an
+error after trim of 2.25 LSB at -40 C and 1.98 V, and -1.0 LSB at 1.62 V, so the code moved by about
+2.4 LSB across the supply at one temperature. The model's block runs named the cause. The charge put
+on SVG and SCP as S2 opens and S4 steers R (switches deck of impcdc/blocks.py, S2 alone, tt) was
+-4.16 fC on each side at 1.62 V and -5.97 fC at 1.98 V, -5 fC per volt, against an LSB of about
+0.74 mV on the 1.9 pF of C1 and C2 in series. The two pmos gates of the T-switch had their wells tied
+to the outer nodes (SVG and SCP) to avoid body effect, so each well took its gate's full swing and
+passed it to a plate node. The trim at 1.8 V removes the charge but not its change with supply.
+
+With both wells on VDDA the same run gave -0.77 and -0.47 fC, +0.8 fC per volt. The body effect
+raises S2's on-resistance at ss_cold from 10.9 to 16.9 kOhm (switches bench, schematic), and the core's
+phase margin at ss_cold went from 72.1 to 70.8 degrees (``signoff run signoff/cdc_intcore.toml``,
+extracted). The model bench then gave a worst error after trim of 1.5 LSB over the three corners
+(model, on the extracted core). The slip is kept as a planted fault
+(tests/faults/tsw_wells_on_plates.patch), which the row error_after_trim_model must catch.
+
+Residual offset after the trim
+------------------------------
+
+The first run of the mismatch bench (``signoff sim signoff/impcdc.toml mismatch --corner tt
+--samples 20``, model on the extracted core, 8 readings a trim) left a residual offset of up to
+0.97 LSB, 4 of 40 trims past 0.75 LSB, every one of them positive. Two causes add. The trim reads
+Kx = -0.5 and +0.5 only, so it cannot see the transfer's bow, and the code at Kx = 0 lies about
+0.3 LSB above the line through the two states (half the bend of -0.6 LSB on the model and -0.73 LSB
+on the transistors' transfer bench). The readings also carry the comparator's and integrator's noise,
+0.13 and 0.15 LSB rms on the model, with a whole-count quantization on top.
+
+The search now aims the code at Kx = 0 at 0.3 LSB above that line (BOW in impcdc/trim.py), and each
+reading is repeated 8 times on silicon and on the model (REPEATS in impcdc/production.py).
+Transistor runs are noiseless, and eight equal readings give the same fit as one, so each is
+simulated once. Replayed on the block parameters of the same 20 samples, the worst residual offset
+was 0.92 LSB with neither change, 0.69 LSB with the repeats alone and 0.48 LSB with both, while the
+worst error at Kx = -0.5 at the supply and temperature extremes went from 1.34 to 1.31 LSB.

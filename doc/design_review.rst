@@ -196,3 +196,31 @@ where that run is still missing.
      - mult= equal to m= on every such device.
      - ``tests/test_netlists.py`` reads every netlist in spice/ for m= without an equal mult= and
        for m= on an own subcircuit.
+   * - 22
+     - With 0.2 LSB rms of noise on each reading, the first trim left 0.78 LSB of residual offset in
+       one of 400 random trims of an ideal converter, against 0.75 LSB.
+     - high
+     - The mismatch bench runs impcdc/trim.py on the model's quantized codes, with the comparator's
+       and integrator's noise from the noise bench drawn from the sample's own seed. Its first run
+       left 0.97 LSB. Each reading is now repeated 8 times, and the search aims Kx = 0 at the
+       transfer's bow (design notes, residual offset after the trim).
+     - Row residual_offset (``benches/mismatch.py``, 20 samples at tt, Cg = 0 and 1 pF), and
+       ``tests/test_trim.py`` for the bow.
+   * - 23
+     - model_agreement compares the model with the transistors at Kx = +0.25 only, so a model
+       without the integrator's Kx-dependent lag would pass it and misjudge the bend at Kx = -0.5.
+     - medium
+     - The model holds the integrator's lag and the summing node's velocity error through the
+       feedback capacitance of each ramp, from the core's loop gain at two feedback capacitances.
+       The agreement bench also converts at Kx = -0.5, 0 and +0.5 on transistors at tt.
+     - Row model_agreement_states (``benches/agreement.py``), beside the locked row, and
+       ``tests/test_model.py`` (the lag bends the transfer downward).
+   * - 24
+     - The model's S2 leakage and the OTA's offset drift must come from the corner's own block runs,
+       since each moves the trimmed gain at Kx = -0.5.
+     - medium
+     - impcdc/blocks.py runs the core as a follower at each supply and temperature, and reads the
+       offset, both reference currents (which hold β with S1, R, S4 and the pins) and the leakage of
+       S2 and S3 at the levels of T1 and T2. Nothing in the model is a typed constant of the circuit.
+     - Rows error_after_trim_model (``benches/model.py``, five conditions at each corner) and
+       mismatch_error_extremes (``benches/mismatch.py``).

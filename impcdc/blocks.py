@@ -2,6 +2,8 @@
 
 import math
 import os
+import subprocess
+import sys
 from dataclasses import dataclass
 
 from . import ngspice
@@ -128,9 +130,9 @@ print r_ohm r_delay
 """
 
 # With S2 closed and SOUT 0.2 V below the virtual ground, as in T1, the current into SVG and SCP is
-# T1's leakage. S2 opening and S4 steering R to SVG as the logic does, one clock apart with 0.5 ns
-# edges, give the injected charge. SCP then moves 0.1 V below the virtual ground, as in T2, for
-# T2's leakage.
+# T1's leakage. Once S2 has opened and S4 has steered R to SVG, SCP moves 0.1 V below the virtual
+# ground, as in T2, for T2's leakage. A held node's current is counted into its source's positive
+# node, which is the current that the switches put into it.
 SWITCHES = """vdd vdda 0 {vdd}
 vsvg svg 0 0.9
 vscp scp 0 pwl(0 0.9 200n 0.9 201n 0.8)
@@ -149,19 +151,50 @@ xr rfar rsum 0 cdc_rint
 tran 0.1n 400n 0 0.2n
 meas tran t1_svg find i(vsvg) at=90n
 meas tran t1_scp find i(vscp) at=90n
-let leak_t1 = -(t1_svg + t1_scp)
+let leak_t1 = t1_svg + t1_scp
 meas tran leak_svg find i(vsvg) at=400n
 meas tran leak_scp find i(vscp) at=400n
-meas tran q_svg integ i(vsvg) from=90n to=195n
-meas tran q_scp integ i(vscp) from=90n to=195n
-* a source's current flows into its positive node, so the charge into the circuit node is its negative
-let inject_svg = -q_svg
-let inject_scp = -q_scp
-let leak_into_svg = -leak_svg
-let leak_into_scp = -leak_scp
-print inject_svg inject_scp leak_into_svg leak_into_scp leak_t1
+print leak_svg leak_scp leak_t1
 .endc
 """
+
+# The core with the sensor as in SETTLE, then S2 opening and S4 steering R to SVG as the logic does,
+# one clock apart, and no T2. The step of SOUT once the summing node and R have settled holds the
+# charge that the two switches leave on SVG (with R's summing end) and on SCP, which two feedback
+# capacitances tell apart.
+TRANSITION_CASE = """.subckt stepcase vdda sout vcm kx=0
+xbias vdda 0 iota ipre cdc_bias
+xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+""" + REFERENCES + """vselp selp 0 0
+vseln seln 0 0
+vs2 s2on 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
+vs3 s3on 0 pwl(0 {vdd} 0.3u {vdd} 0.3005u 0)
+vs4 s4svg 0 pwl(0 0 1.03125u 0 1.03175u {vdd})
+xcore vdda 0 vcm vrefp vrefn svg scp sout iota selp seln s2on s3on s4svg cdc_intcore
+c1 sout scp {4p*(1+kx) + 0.2p}
+c2 scp svg {4p*(1-kx) + 0.2p}
+cpadout sout 0 1p
+cpadsvg svg 0 1p
+.ends stepcase
+"""
+
+TRANSITION = "vdd vdda 0 {vdd}\n" + TRANSITION_CASE + """xmid vdda mid_sout mid_vcm stepcase kx=0
+xend vdda end_sout end_vcm stepcase kx=0.5
+
+.control
+tran 1n 1.8u 0 1n
+let e_mid = v(mid_sout) - v(mid_vcm)
+let e_end = v(end_sout) - v(end_vcm)
+meas tran mid_before find e_mid at=0.99u
+meas tran mid_after find e_mid at=1.8u
+meas tran end_before find e_end at=0.99u
+meas tran end_after find e_end at=1.8u
+let step_mid = mid_after - mid_before
+let step_end = end_after - end_before
+print step_mid step_end
+.endc
+"""
+
 
 # The comparator at its threshold: the preamp's offset and its lag (with the input filter) from the
 # operating point and the low-frequency phase, then the 64 MHz pulse's timing from a short run.
@@ -201,7 +234,7 @@ print eval_after_edge pulse_width
 .endc
 """
 
-DECKS = {"core": CORE, "loop": LOOP, "resistor": RESISTOR, "switches": SWITCHES, "comparator": COMPARATOR}
+DECKS = {"core": CORE, "loop": LOOP, "resistor": RESISTOR, "switches": SWITCHES, "transition": TRANSITION, "comparator": COMPARATOR}
 PARENTS = ("spice/cdc_intcore.spice", "spice/cdc_comp.spice")
 CELLS = ["cdc_bias", "cdc_intcore", "cdc_ota", "cdc_rint", "cdc_tsw", "cdc_rstsw", "cdc_steersw", "cdc_preamp", "cdc_latch", "cdc_clkdbl",
          "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
@@ -221,8 +254,8 @@ class Blocks:
     leak_t1: float        # leakage into the summing node in T1 (A)
     leak_svg: float       # leakage into SVG in T2 (A)
     leak_scp: float       # leakage into SCP in T2 (A)
-    inject_svg: float     # charge into SVG as S2 opens and S4 steers (C)
-    inject_scp: float     # charge into SCP as S2 opens and S4 steers (C)
+    inject_svg: float     # charge left on SVG and R's summing end as S2 opens and S4 steers (C)
+    inject_scp: float     # charge left on SCP as S2 opens and S4 steers (C)
     comparator_offset: float   # preamp's offset at the threshold, SOUT - VCM (V)
     comparator_lag: float      # preamp and input filter lag (s)
     eval_after_edge: float     # latch evaluation after each clock edge (s)
@@ -233,6 +266,10 @@ def feedback_pair(kx, cp=0.2e-12, c0=4e-12):
     c1 = c0 * (1 + kx) + cp
     c2 = c0 * (1 - kx) + cp
     return c1 * c2 / (c1 + c2)
+
+
+def _series_and_c1(kx, cp=0.2e-12, c0=4e-12):
+    return feedback_pair(kx, cp, c0), c0 * (1 + kx) + cp
 
 
 def _needed(found, names, deck):
@@ -247,8 +284,8 @@ def parameters(logs, temp, vdd):
     vos, i1, i2 = _needed(ngspice.values(logs["core"]), ["vos", "i1", "i2"], "core")
     a0, loop_mid, loop_end = _needed(ngspice.values(logs["loop"]), ["a0", "loop_mid_100k", "loop_end_100k"], "loop")
     (r_delay,) = _needed(ngspice.values(logs["resistor"]), ["r_delay"], "resistor")
-    inject_svg, inject_scp, leak_svg, leak_scp, leak_t1 = _needed(ngspice.values(logs["switches"]),
-                                                                  ["inject_svg", "inject_scp", "leak_into_svg", "leak_into_scp", "leak_t1"], "switches")
+    leak_svg, leak_scp, leak_t1 = _needed(ngspice.values(logs["switches"]), ["leak_svg", "leak_scp", "leak_t1"], "switches")
+    step_mid, step_end = _needed(ngspice.values(logs["transition"]), ["step_mid", "step_end"], "transition")
     offset, lag, eval_after_edge, pulse_width = _needed(ngspice.values(logs["comparator"]),
                                                         ["comparator_offset", "comparator_lag", "eval_after_edge", "pulse_width"], "comparator")
 
@@ -262,6 +299,11 @@ def parameters(logs, temp, vdd):
     unity = 1 / intercept
     c_sum = slope * unity
 
+    # SOUT steps by -Qsvg/Cf - Qscp/C1 at each of the two sensor states
+    (series_mid, c1_mid), (series_end, c1_end) = (_series_and_c1(0.0), _series_and_c1(0.5))
+    determinant = 1 / (series_mid * c1_end) - 1 / (series_end * c1_mid)
+    inject_svg = -(step_mid / c1_end - step_end / c1_mid) / determinant
+    inject_scp = -(step_end / series_mid - step_mid / series_end) / determinant
     return Blocks(temp, vdd, vos, i1, i2, a0, unity, c_sum, r_delay, leak_t1, leak_svg, leak_scp, inject_svg, inject_scp,
                   offset, lag, eval_after_edge, pulse_width)
 
@@ -287,9 +329,7 @@ def simulate(conditions, prefix="blocks"):
 
 def noise(temp, vdd, name="noise"):
     """The noise bench's estimate at one condition, in the form the model draws from."""
-    import subprocess
-    import sys
-
+    # the model imports this module's reference levels
     from .model import Noise
 
     folder = ngspice.work_folder() / name

@@ -9,6 +9,9 @@ READ_STATES = (-0.5, 0.5)
 READ_GAINS = (0, 2, 188, 190)
 # the preset during the readings keeps every code clear of saturation (about -218 to +180)
 READ_OFFSET = 40
+# Each reading is repeated on silicon to average the comparator's and integrator's noise. Transistor
+# runs are noiseless, so the same repeats would give the same fit, and each is simulated once.
+REPEATS = 8
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 
@@ -37,7 +40,7 @@ def model_readings(blocks, cg, rng, noise):
     """The same readings on the model's quantized, noisy codes, as the code file that the trim reads."""
     rows = ["kx,trim_gain,trim_offset,code,err"]
     for kx in READ_STATES:
-        for gain in READ_GAINS:
+        for gain in READ_GAINS * REPEATS:
             conversion = model.convert(blocks, model.Sensor(kx, cg=cg), gain, READ_OFFSET, rng, noise)
             rows.append(f"{kx},{gain},{READ_OFFSET},{conversion.code},{conversion.err}")
     return "\n".join(rows) + "\n"

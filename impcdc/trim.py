@@ -10,6 +10,10 @@ FULL_SCALE = 256
 GAIN_CODES = range(256)
 OFFSET_CODES = range(-64, 64)
 COLUMNS = ("kx", "trim_gain", "trim_offset", "code", "err")
+# Two states can't see the transfer's bow, so the search takes the code at Kx = 0 to lie this far above
+# the line through them: half the second difference of the trimmed transfer, -0.6 LSB on the model at
+# typical and -0.73 LSB on the transistors' transfer bench.
+BOW = 0.3
 
 
 class TrimError(Exception):
@@ -86,7 +90,7 @@ def fit_state(readings):
     return Line(slope, mean_y - slope * mean_x)
 
 
-def trim(readings):
+def trim(readings, bow=BOW):
     bad = [reading for reading in readings if reading.err or reading.code in (-256, 255)]
     if bad:
         raise TrimError(f"{len(bad)} reading(s) flagged ERR or saturated, first at Kx = {bad[0].kx:g}, TRIM_GAIN {bad[0].trim_gain}")
@@ -106,7 +110,8 @@ def trim(readings):
 
     def predicted(gain, offset, kx):
         line = judged[kx]
-        return FULL_SCALE + offset - (line.slope * t1_clocks(gain) + line.latency) - FULL_SCALE * kx
+        between = bow if low < kx < high else 0.0
+        return FULL_SCALE + offset - (line.slope * t1_clocks(gain) + line.latency) - FULL_SCALE * kx + between
 
     # the worst of both states and of zero, then the offset at zero
     best = None
@@ -133,11 +138,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Find TRIM_GAIN and TRIM_OFFSET from codes read at two sensor states.")
     parser.add_argument("codes", help="CSV with columns " + ",".join(COLUMNS))
     parser.add_argument("-o", "--output", help="file for the two trim codes")
+    parser.add_argument("--bow", type=float, default=BOW, help=f"transfer's bow at Kx = 0 in LSB (default {BOW})")
     arguments = parser.parse_args(argv)
     try:
         with open(arguments.codes) as handle:
             text = handle.read()
-        result = trim(read_codes(text, arguments.codes))
+        result = trim(read_codes(text, arguments.codes), arguments.bow)
     except (OSError, TrimError) as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

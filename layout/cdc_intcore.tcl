@@ -183,8 +183,11 @@ set rows {
     {{none - {ota.XCC}}}
 }
 
-# track order in a channel, bottom up: the plates' nets on top, shielded from the rest by the references and supplies
-array set rank {S2ON 10 S3ON 10 S4SVG 10 SELP 10 SELN 10 VSSA 80 VDDA 81 VCM 85 SVG 90 SCP 91}
+# track order in a channel, bottom up: the plates' nets and R's summing end on top, shielded from the
+# rest by the references and supplies. The switches' inverted controls go with the controls, because
+# s4_tscp beside rsum put 6.5 fF from a full-swing edge on the summing node at every steer.
+array set rank {S2ON 10 S3ON 10 S4SVG 10 SELP 10 SELN 10 s2_enb 11 s3_enb 11 s4_tscp 11
+                VSSA 80 VDDA 81 VCM 85 rsum 89 SVG 90 SCP 91}
 
 set ports {VDDA VSSA VCM VREFP VREFN SVG SCP SOUT IBIAS SELP SELN S2ON S3ON S4SVG}
 

@@ -107,7 +107,8 @@ LOGS = {
     "core": "vos = 1.0e-05\ni1 = 9.95e-08\ni2 = 9.96e-08\n",
     "loop": "a0 = 1.0e+05\nloop_mid_100k = 60.0\nloop_end_100k = 50.0\n",
     "resistor": "r_delay = 3.7e-08\n",
-    "switches": "inject_svg = -3.5e-15\ninject_scp = -6.3e-15\nleak_into_svg = -1e-10\nleak_into_scp = 5e-10\nleak_t1 = 3.6e-12\n",
+    "switches": "leak_svg = -1e-11\nleak_scp = -4.3e-10\nleak_t1 = 1e-14\n",
+    "transition": "step_mid = 0.0041\nstep_end = 0.0035\n",
     "comparator": "comparator_offset = 1e-05\ncomparator_lag = 8.6e-08\neval_after_edge = 1.7e-09\npulse_width = 3.2e-09\n",
 }
 
@@ -115,6 +116,10 @@ LOGS = {
 def test_parameters_from_logs():
     parameters = blocks.parameters(LOGS, 27, 1.8)
     assert parameters.vos == 1e-5 and parameters.r_delay == 3.7e-8
+    # the two charges give back both steps of SOUT
+    for kx, step in ((0.0, 0.0041), (0.5, 0.0035)):
+        sensor = model.Sensor(kx)
+        assert -parameters.inject_svg / sensor.series - parameters.inject_scp / sensor.c1 == pytest.approx(step, rel=1e-9)
     # two loop gains at 100 kHz give wu and the summing node's capacitance
     omega = 2 * 3.141592653589793 * 100e3
     for gain, kx in ((60.0, 0.0), (50.0, 0.5)):

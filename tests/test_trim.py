@@ -11,6 +11,11 @@ READ_GAINS = (0, 190, 191)
 TRIM_SHARE = 0.38
 
 
+def trim_linear(rows):
+    """The search alone: these converters are straight lines, with no bow at Kx = 0."""
+    return trim.trim(rows, bow=0.0)
+
+
 def n2_mean(kx, n1, gain=1.0, latency=0.0, cp=0.0, cg=0.0):
     c1, c2 = C0 * (1 + kx) + cp, C0 * (1 - kx) + cp
     return 2 * n1 * c2 / (c1 + c2 + cg) * gain + latency
@@ -45,7 +50,7 @@ def as_text(rows):
 
 def test_ideal_sensor_gives_nominal_codes():
     rows = readings((0.0, 0.5), gains=(0, 4, 8, 12), quantize=round)
-    result = trim.trim(rows)
+    result = trim_linear(rows)
     assert (result.trim_gain, result.trim_offset) == (64, 0)
     assert result.lines[0.0].slope == pytest.approx(1.0)
     assert result.lines[0.5].slope == pytest.approx(0.5)
@@ -53,14 +58,14 @@ def test_ideal_sensor_gives_nominal_codes():
 
 
 def test_states_in_either_order():
-    forward = trim.trim(readings((0.0, 0.5), gain=1.04, latency=3))
-    backward = trim.trim(readings((0.5, 0.0), gain=1.04, latency=3)[::-1])
+    forward = trim_linear(readings((0.0, 0.5), gain=1.04, latency=3))
+    backward = trim_linear(readings((0.5, 0.0), gain=1.04, latency=3)[::-1])
     assert (forward.trim_gain, forward.trim_offset) == (backward.trim_gain, backward.trim_offset)
 
 
 @pytest.mark.parametrize("gain", [0.90, 1.08])
 def test_gain_error_of_either_sign(gain):
-    result = trim.trim(readings((0.0, 0.5), gain=gain))
+    result = trim_linear(readings((0.0, 0.5), gain=gain))
     assert trim.t1_clocks(result.trim_gain) == pytest.approx(256 / gain, rel=0.01)
     assert abs(residual(result, 0.0, gain=gain)) <= 0.55
     for kx in (-0.5, 0.5):
@@ -69,14 +74,14 @@ def test_gain_error_of_either_sign(gain):
 
 @pytest.mark.parametrize("latency", [-7, 6])
 def test_offset_error_of_either_sign(latency):
-    result = trim.trim(readings((0.0, 0.5), latency=latency))
+    result = trim_linear(readings((0.0, 0.5), latency=latency))
     assert result.trim_offset == pytest.approx(latency + 1, abs=1)
     assert abs(residual(result, 0.0, latency=latency)) <= 0.55
 
 
 def test_latency_and_common_plate_load():
     converter = dict(latency=10, cp=0.2, cg=1.0)
-    result = trim.trim(readings((0.0, 0.5), **converter))
+    result = trim_linear(readings((0.0, 0.5), **converter))
     assert abs(residual(result, 0.0, **converter)) <= 0.55
     for kx in (-0.5, 0.5):
         assert abs(residual(result, kx, **converter)) <= 1.0
@@ -87,7 +92,7 @@ def test_noiseless_codes_at_many_gains():
     offsets = []
     for _ in range(40):
         converter = dict(gain=generator.uniform(0.85, 1.05), latency=generator.uniform(-4, 12), cg=generator.uniform(0, 1))
-        result = trim.trim(readings((0.0, 0.5), **converter))
+        result = trim_linear(readings((0.0, 0.5), **converter))
         offsets.append(abs(residual(result, 0.0, **converter)))
     assert max(offsets) <= 0.75
     assert sum(offset <= 0.55 for offset in offsets) >= 36
@@ -126,20 +131,20 @@ def test_flagged_reading_fails():
     rows = readings((0.0, 0.5))
     rows[3] = trim.Reading(rows[3].kx, rows[3].trim_gain, 0, rows[3].code, 1)
     with pytest.raises(trim.TrimError, match="ERR"):
-        trim.trim(rows)
+        trim_linear(rows)
 
 
 def test_one_state_or_one_length_fails():
     with pytest.raises(trim.TrimError, match="two sensor states"):
-        trim.trim(readings((0.5,)))
+        trim_linear(readings((0.5,)))
     with pytest.raises(trim.TrimError, match="one T1 length"):
-        trim.trim(readings((0.0, 0.5), gains=(64,)))
+        trim_linear(readings((0.0, 0.5), gains=(64,)))
 
 
 def test_reversed_states_fail():
     rows = [trim.Reading(-r.kx + 0.5, r.trim_gain, r.trim_offset, r.code) for r in readings((0.0, 0.5))]
     with pytest.raises(trim.TrimError, match="reversed"):
-        trim.trim(rows)
+        trim_linear(rows)
 
 
 # reference ratio 0.9875, 10.18 counts of latency, Cp = 0.2 pF, Cg = 0: codes 18, -78, -78 at Kx = 0 and
@@ -150,7 +155,7 @@ EXTRAPOLATED = dict(gain=1 / 0.9875, latency=10.18, cp=0.2)
 def test_states_at_zero_and_half_extrapolate_to_minus_half():
     rows = readings((0.0, 0.5), **EXTRAPOLATED)
     assert [row.code for row in rows] == [18, -78, -78, 127, 76, 76]
-    result = trim.trim(rows)
+    result = trim_linear(rows)
     assert (result.trim_gain, result.trim_offset) == (79, 22)
     assert residual(result, -0.5, **EXTRAPOLATED) == pytest.approx(1.42, abs=0.01)
     assert residual(result, 0.0, **EXTRAPOLATED) == pytest.approx(0.48, abs=0.01)
@@ -161,14 +166,14 @@ def test_production_states_hold_the_same_converter():
     rows = production_readings(**EXTRAPOLATED)
     assert {row.kx for row in rows} == {-0.5, 0.5}
     assert all(-256 < row.code < 255 for row in rows)
-    result = trim.trim(rows)
+    result = trim_linear(rows)
     assert worst_error(result, **EXTRAPOLATED) <= TRIM_SHARE
 
 
 def test_production_states_in_either_order():
     converter = dict(gain=1 / 1.0106, latency=10.94, cp=0.2, cg=1.0)
-    forward = trim.trim(production_readings(**converter))
-    backward = trim.trim(production_readings(**converter)[::-1])
+    forward = trim_linear(production_readings(**converter))
+    backward = trim_linear(production_readings(**converter)[::-1])
     assert (forward.trim_gain, forward.trim_offset) == (backward.trim_gain, backward.trim_offset)
 
 
@@ -184,5 +189,17 @@ def test_sweep_of_ratio_latency_and_load(index):
     converter = SWEEP[index]
     if index in SWEEP_MISSES:
         pytest.xfail(f"listed miss: ratio {1 / converter['gain']:.4f}, latency {converter['latency']}, Cg {converter['cg']} pF")
-    result = trim.trim(production_readings(**converter))
+    result = trim_linear(production_readings(**converter))
     assert worst_error(result, **converter) <= TRIM_SHARE
+
+
+def test_bow_at_zero_is_aimed_for():
+    # a converter whose code at Kx = 0 lies 0.3 LSB above the line through its two states
+    converter = dict(gain=1.01, latency=10.5, cp=0.2)
+    rows = production_readings(**converter)
+    aimed = trim.trim(rows, bow=0.3)
+    swapped = trim.trim(rows, bow=-0.3)
+    assert abs(residual(aimed, 0.0, **converter) + 0.3) < 0.2
+    assert abs(residual(swapped, 0.0, **converter) + 0.3) > 0.4
+    for kx in (-0.5, 0.5):
+        assert abs(residual(aimed, kx, **converter)) < 0.4

@@ -487,21 +487,50 @@ No crossing is a row of its own yet.
 S2's pmos wells and a supply-dependent plate charge
 ---------------------------------------------------
 
-The first run of the model bench (``signoff sim signoff/impcdc.toml model --corner ss_cold``) gave an
-error after trim of 2.25 LSB at -40 C and 1.98 V, and -1.0 LSB at 1.62 V, so the code moved by about
-2.4 LSB across the supply at one temperature. The model's block runs named the cause. The charge put
-on SVG and SCP as S2 opens and S4 steers R (switches deck of impcdc/blocks.py, S2 alone, tt) was
--4.16 fC on each side at 1.62 V and -5.97 fC at 1.98 V, -5 fC per volt, against an LSB of about
-0.74 mV on the 1.9 pF of C1 and C2 in series. The two pmos gates of the T-switch had their wells tied
-to the outer nodes (SVG and SCP) to avoid body effect, so each well took its gate's full swing and
-passed it to a plate node. The trim at 1.8 V removes the charge but not its change with supply.
+The first runs of the model bench showed the code after trim moving by about 2.4 LSB between
+1.62 V and 1.98 V at one temperature, which the trim at 1.8 V cannot remove. Block runs of S2 alone
+with SVG and SCP held at 0.9 V (S2 opening with 0.5 ns edges, tt) put 4.16 fC on each node at
+1.62 V and 5.97 fC at 1.98 V, 5 fC per volt, against an LSB of about 0.74 mV on the 1.9 pF of C1
+and C2 in series. The two pmos gates of the T-switch had their wells tied to the outer nodes (SVG
+and SCP) to avoid body effect, so each well took its gate's full swing and passed it to a plate
+node. With both wells on VDDA the same run gave 0.77 and 0.47 fC. The body effect raises S2's
+on-resistance at ss_cold from 10.9 to 16.9 kOhm (switches bench, schematic), and the core's phase
+margin at ss_cold went from 72.1 to 70.8 degrees (``signoff run signoff/cdc_intcore.toml``,
+extracted). The slip is kept as a planted fault (tests/faults/tsw_wells_on_plates.patch), which the
+row error_after_trim_model must catch.
 
-With both wells on VDDA the same run gave -0.77 and -0.47 fC, +0.8 fC per volt. The body effect
-raises S2's on-resistance at ss_cold from 10.9 to 16.9 kOhm (switches bench, schematic), and the core's
-phase margin at ss_cold went from 72.1 to 70.8 degrees (``signoff run signoff/cdc_intcore.toml``,
-extracted). The model bench then gave a worst error after trim of 1.5 LSB over the three corners
-(model, on the extracted core). The slip is kept as a planted fault
-(tests/faults/tsw_wells_on_plates.patch), which the row error_after_trim_model must catch.
+Those first model runs also carried two faults of the model itself, found when the model was held
+against the transistors. The switches deck read the charge and the leakage of each held node with
+the wrong sign, and it missed the charge that S4's steer leaves on R's summing end and on R, since
+that node was not held. The charge at the change from T1 to T2 is now taken from the extracted core
+itself (the transition deck of impcdc/blocks.py, the step of SOUT at two sensor states), and the
+core's N2 from the ramp_lag bench (397.00, 268.08 and 139.73 half clocks at Kx = -0.5, 0 and +0.5,
+tt) then lay within 1.2 half clocks of the model's.
+
+S4's control beside R's summing end
+-----------------------------------
+
+The transition deck gave a step of SOUT of 4.7 mV at Kx = 0 at tt, 10.7 fC on the summing node,
+growing from 8.4 fC at 1.62 V to 11.0 fC at 1.98 V at -40 C. The schematic core gave almost none of
+it at S4's steer. In the extracted core, s4_tscp, the inverted control of S4, ran on a track beside
+rsum with 6.5 fF between them, so its falling edge put about 12 fC on R's summing end at every
+steer. The layout script's track order now places s2_enb, s3_enb and s4_tscp with the other
+controls and rsum with the plate nets, shielded by the supplies and VCM. The coupling fell to 2.4 fF,
+against 1.85 fF from S4SVG, which rises at the same moment. The worst error after trim on the model
+at tt went from -2.19 to -1.59 LSB (85 C, 1.62 V, Kx = -0.5), and over the three corners it is now
+-1.84 LSB at ff_hot, 85 C, 1.62 V (``signoff sim signoff/impcdc.toml model --corner C``, extracted
+core). DRC and LVS still pass and the core's phase margin is 70.8 degrees at ss_cold.
+
+The charge left on the summing node at the change from T1 to T2 still fell with the supply, from
+-3.5 fC at 1.62 V to -6.1 fC at 1.98 V at 85 C (transition deck, extracted, tt), and in one of 160
+model trims of the mismatch bench the error at Kx = -0.5 at 85 C and 1.62 V reached -2.06 LSB.
+Steps of the transition deck with S2's opening and S4's steer 0.8 us apart put about 0.9 mV of that
+change at S2's opening, and the rest at the steer. A dummy nfet on SVG (w=2, l=0.42, both ends on
+SVG) now takes its gate from TOSVG in cdc_steersw. Its channel, drawn from SVG as the steer's
+control rises, grows with the supply by about Cox W L. The charge then read +1.22 fC at 1.62 V and
++1.56 fC at 1.98 V at 85 C, and the model's worst error after trim at tt fell to 1.0 LSB (-40 C,
+1.62 V). DRC and LVS pass with the dummy in the layout, and the core's phase margin is 70.8 degrees
+at ss_cold.
 
 Residual offset after the trim
 ------------------------------

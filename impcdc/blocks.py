@@ -132,7 +132,8 @@ print r_ohm r_delay
 # With S2 closed and SOUT 0.2 V below the virtual ground, as in T1, the current into SVG and SCP is
 # T1's leakage. Once S2 has opened and S4 has steered R to SVG, SCP moves 0.1 V below the virtual
 # ground, as in T2, for T2's leakage. A held node's current is counted into its source's positive
-# node, which is the current that the switches put into it.
+# node, which is the current that the switches put into it. The step on SCP takes some hundreds of
+# ns to settle through the T-switch's middle node, so T2's leakage is averaged from 1 us on.
 SWITCHES = """vdd vdda 0 {vdd}
 vsvg svg 0 0.9
 vscp scp 0 pwl(0 0.9 200n 0.9 201n 0.8)
@@ -148,12 +149,12 @@ xs4 rsum scp svg s4svg vdda 0 cdc_steersw
 xr rfar rsum 0 cdc_rint
 
 .control
-tran 0.1n 400n 0 0.2n
+tran 0.1n 1.2u 0 0.5n
 meas tran t1_svg find i(vsvg) at=90n
 meas tran t1_scp find i(vscp) at=90n
 let leak_t1 = t1_svg + t1_scp
-meas tran leak_svg find i(vsvg) at=400n
-meas tran leak_scp find i(vscp) at=400n
+meas tran leak_svg avg i(vsvg) from=1u to=1.15u
+meas tran leak_scp avg i(vscp) from=1u to=1.15u
 print leak_svg leak_scp leak_t1
 .endc
 """

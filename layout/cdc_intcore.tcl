@@ -78,6 +78,7 @@ array set size {
     s4.XSCN   {nlvt  1    0.15 1}
     s4.XSCP   {plvt  2    0.35 1}
     s4.XSVN   {nlvt  1    0.15 1}
+    s4.XDUM   {nlvt  2    0.42 1}
     s4.XSVP   {plvt  2    0.35 1}
 }
 
@@ -160,6 +161,7 @@ array set nets {
     s4.XSCP   {S4SVG rsum SCP}
     s4.XSVN   {S4SVG rsum SVG}
     s4.XSVP   {s4_tscp rsum SVG}
+    s4.XDUM   {S4SVG SVG SVG}
 }
 
 # rows from the bottom; a group is {ring body members ?flip?}, ring p (substrate tap), n (well tap) or none,
@@ -172,7 +174,7 @@ set rows {
     {{p VSSA {ota.XMB ota.XM8}}}
     {{n VDDA {{interdigit ota.XM3 ota.XM4} ota.XM6 ota.XM9 ota.XM10}}}
     {{p VSSA {{centroid ota.XM1 ota.XM2}}} {p VSSA {ota.XMC1 ota.XMC2 ota.XM11}}}
-    {{p VSSA {s2.XMIN s2.XS1N s2.XS2N s2.XH1N s3.XMIN s3.XSN s4.XMIN s4.XSCN s4.XSVN}}
+    {{p VSSA {s2.XMIN s2.XS1N s2.XS2N s2.XH1N s3.XMIN s3.XSN s4.XMIN s4.XSCN s4.XSVN s4.XDUM}}
      {n VDDA {s2.XS1P s2.XS2P s2.XMIP s2.XH1P s3.XMIP s3.XSP s4.XMIP s4.XSCP s4.XSVP}}}
     {{none - {r.XR}}}
     {{p VSSA {s1.XMD1N s1.XMD2N s1.XMD3N s1.XMD4N s1.XMP1N s1.XMP2N s1.XMP3N s1.XMN1N s1.XMN2N s1.XMN3N

@@ -77,12 +77,15 @@ def autozero_level(blocks, sensor, i_fine, rng, noise):
     """SOUT - VCM at the end of the fine autozero.
 
     Each 64 MHz pulse puts VREFN on R for its width, and R's delay smooths the steps into a ramp.
-    The comparator sees the ramp through its lag; the first evaluation that reads high ends the phase,
-    and FINE drops two half clocks later, so two more pulses land.
+    SOUT follows the charge through the integrator's lag with C1 as feedback (S2 is closed, so Cg
+    hangs on the summing node), and the comparator sees SOUT through its own lag. The first
+    evaluation that reads high ends the phase, and FINE drops two half clocks later, so two more
+    pulses land.
     """
     step = i_fine * blocks.pulse_width / sensor.c1
     threshold = blocks.comparator_offset
-    latency = blocks.r_delay + blocks.comparator_lag
+    integrator = (1 + (blocks.c_sum + sensor.cg) / sensor.c1) / blocks.unity
+    latency = blocks.r_delay + integrator + blocks.comparator_lag
     lead = math.ceil(latency / HALF_CLOCK) + 4
     start = threshold - step * (lead + rng.random())
     for k in range(lead + 64):

@@ -11,7 +11,7 @@ RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases tb_cdc_ctrl_cases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
 TEST_DEFINES := -DLOGIC_CASES=\"$(CURDIR)/tests/cases/logic_cases.csv\"
 
-.PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power flow layout layout-png
+.PHONY: all test pytest signoff model convert trim crossings rtl rtl-test logic-power flow layout layout-png
 
 all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v layout
 
@@ -78,6 +78,10 @@ signoff:
 	echo "open items (signoff/pending):"; \
 	grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status
+
+# the converter model on its block runs at typical
+model:
+	signoff sim signoff/impcdc.toml model --corner tt
 
 # one conversion at typical, Kx = +0.25
 convert: rtl

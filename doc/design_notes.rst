@@ -496,8 +496,9 @@ and SCP) to avoid body effect, so each well took its gate's full swing and passe
 node. With both wells on VDDA the same run gave 0.77 and 0.47 fC. The body effect raises S2's
 on-resistance at ss_cold from 10.9 to 16.9 kOhm (switches bench, schematic), and the core's phase
 margin at ss_cold went from 72.1 to 70.8 degrees (``signoff run signoff/cdc_intcore.toml``,
-extracted). The slip is kept as a planted fault (tests/faults/tsw_wells_on_plates.patch), which the
-row error_after_trim_model must catch.
+extracted). With the later layout and S4's dummy (below), the model bench on a copy with the wells
+back on the plates gave errors after trim up to 2.06 LSB at ss_cold, at the edge of the limit, so
+this slip is not the planted fault of the model.
 
 Those first model runs also carried two faults of the model itself, found when the model was held
 against the transistors. The switches deck read the charge and the leakage of each held node with
@@ -531,6 +532,9 @@ control rises, grows with the supply by about Cox W L. The charge then read +1.2
 +1.56 fC at 1.98 V at 85 C, and the model's worst error after trim at tt fell to 1.0 LSB (-40 C,
 1.62 V). DRC and LVS pass with the dummy in the layout, and the core's phase margin is 70.8 degrees
 at ss_cold.
+The planted fault of the model is a slip in this dummy: its length typed as 4.2 um instead of 0.42 um
+in the schematic and in the layout script (tests/faults/dummy_length_typo.patch). On a copy with that
+patch the model bench at tt gave errors after trim from -10.3 to +9.0 LSB.
 
 Residual offset after the trim
 ------------------------------
@@ -549,3 +553,27 @@ Transistor runs are noiseless, and eight equal readings give the same fit as one
 simulated once. Replayed on the block parameters of the same 20 samples, the worst residual offset
 was 0.92 LSB with neither change, 0.69 LSB with the repeats alone and 0.48 LSB with both, while the
 worst error at Kx = -0.5 at the supply and temperature extremes went from 1.34 to 1.31 LSB.
+
+Model against the transistors
+-----------------------------
+
+The agreement bench compares the model's fractional code at Kx = +0.25 (default trim codes, Cg = 0)
+with one transistor conversion at tt on the extracted core. Each attempt below names what changed in
+the model. The row (within 1 LSB) is not met yet.
+
+#. -0.25 LSB (transistors 61.21, model 60.96, before S2's wells moved). The model then read the
+   switches' charge and leakage with the wrong sign, and had no charge from S4's steer on R's
+   summing end. The two faults happened to cancel here, and the states at Kx = -0.5, 0 and +0.5
+   disagreed by up to 0.86 LSB.
+#. -0.72 LSB with the charge at the change from T1 to T2 taken from the core's own step (transition
+   deck) and the signs mended, after the well change (transistors 64.93, model 64.22).
+#. -1.15 LSB once the leakage was read after the step on SCP had settled (about 1 pA instead of
+   0.43 nA), on the current core with S4's dummy (transistors 57.43, model 56.28).
+#. -1.05 LSB with the integrator's lag, at C1 as feedback, in the fine autozero's loop.
+
+Laid against the transistor waveform of that conversion, the model's T1 current (99.45 nA against
+99.36 nA from the slope of SOUT), the fine autozero's step (60.9 uV against 61.5 uV a half clock) and
+the T2 slope (50.12 against 50.20 mV/us) agree within 0.6%. What is left lies in the level at which
+T2's ramp starts, 0.7 mV lower on the model. The fine autozero ends about 0.4 mV lower on the model,
+and R's delay, the integrator's lag and the charge of S2 and S4 together start T2 about 0.3 mV lower.
+Neither has been traced to a block run yet.

@@ -212,8 +212,9 @@ where that run is still missing.
      - medium
      - The model holds the integrator's lag and the summing node's velocity error through the
        feedback capacitance of each ramp, from the core's loop gain at two feedback capacitances.
-       The agreement bench also converts at Kx = -0.5, 0 and +0.5 on transistors at tt.
-     - Row model_agreement_states (``benches/agreement.py``), beside the locked row, and
+       The transfer bench, which converts at Kx = -0.5, 0 and +0.5 on transistors at tt, runs the
+       model at the same trim codes beside them, so the check costs no conversion.
+     - Row model_agreement_states (``benches/transfer.py``), beside the locked row, and
        ``tests/test_model.py`` (the lag bends the transfer downward).
    * - 24
      - The model's S2 leakage and the OTA's offset drift must come from the corner's own block runs,

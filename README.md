@@ -39,6 +39,30 @@ cdc_intcore holds the OTA, R and S1 to S4. cdc_comp holds the preamp, latch and 
 cdc_afe holds the bias, core, comparator and the kit-cell interface. The plan and its review are in
 doc/design_review.rst, and design failures met so far in doc/design_notes.rst.
 
+## Model
+
+impcdc/model.py follows a conversion phase by phase: the fine autozero's staircase seen through
+R's delay, the integrator's lag and the comparator's lag; T1's charge into C1; the charge that S2's
+opening and S4's steer leave on the summing node and on SCP; T2's ramp into C1 and C2 in series with
+Cg at their middle, behind R's delay and the integrator's lag; and the count of the first evaluation
+that reads high, with the logic's decoding, saturation and ERR rules (impcdc/logic.py). The currents
+of T1 and T2 are the core's static currents from each reference, less the summing node's error from
+the OTA's finite gain and its unity-gain frequency at each ramp's feedback capacitance, so the
+reference asymmetry β holds the OTA's offset, S1, R, S4 and the pins. Every parameter comes from
+block simulations at the condition being modelled (impcdc/blocks.py): the core as a follower, the
+core's loop gain at two feedback capacitances, R's step response, the switches' leakage, the core's
+step at the change from T1 to T2 at two sensor states, and the comparator's offset, lag and pulse
+timing. The comparator's and integrator's noise come from the noise bench, drawn from a fixed seed.
+
+The model bench (`benches/model.py`) simulates the blocks at 27 C and 1.8 V and at the four corners
+of -40 to 85 C and 1.62 to 1.98 V in the corner's process, runs the production trim of
+impcdc/trim.py on the model's noisy, quantized codes at 27 C and 1.8 V for Cg = 0 and 1 pF, and
+prints the mean error at Kx = -0.5, 0 and +0.5 at each condition and the INL from Kx = -0.5 to +0.5
+in steps of 1/64. The mismatch bench (`benches/mismatch.py`) does the same in each of 20 mismatch
+samples at tt, with the offset at Kx = 0 before and right after the trim, and the agreement bench
+(`benches/agreement.py`) holds the model against one transistor conversion at Kx = +0.25. The
+transfer bench also prints the model's fractional codes beside its three transistor conversions.
+
 ## Results
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 9a31423 with an
@@ -119,6 +143,7 @@ results are recorded in doc/:
 | `make layout` | the core's layout, into build/layout | |
 | `make flow` | the OpenROAD flow of the control logic, into build/flow | |
 | `make layout-png` | the layout picture | doc/cdc_intcore_layout.png |
+| `make model` | the model bench at typical | |
 
 ## Tools
 
@@ -145,7 +170,7 @@ signoff/impcdc.toml conversion --corner ss_cold`, and one trim reading at tt abo
 | rtl/ | cdc_ctrl.sv and its co-simulation wrapper |
 | flow/ | the OpenROAD flow's configuration, SDC and post-CTS step for cdc_ctrl |
 | benches/ | ngspice decks and the Python command benches; `signoff run` runs those that a row uses, and the design benches with no row (comparator, OTA and preamp noise, bend, ramp_lag, rint) run by hand with `signoff sim`; crossings.toml adds the crossing corners |
-| impcdc/ | Python: the logic's counting rules, the production trim, transistor conversions, the noise estimate |
+| impcdc/ | Python: the converter model (model.py) and the block runs that give its parameters (blocks.py), the logic's counting rules, the production trim, transistor conversions, the noise estimate |
 | signoff/ | the converter's configuration (kind models), the drawn core's (kind analog), the locked limits, and the open items |
 | tests/ | Python tests, Icarus testbenches, the logic cases that both run (cases/), planted faults |
 | scripts/ | synthesis, logic power, the crossings runner and the layout picture |

@@ -11,7 +11,7 @@ RTL_TESTS := tb_cdc_ctrl_reset tb_cdc_ctrl_phases tb_cdc_ctrl_cases
 TEST_MODELS := tests/rtl/cdc_frontend_model.sv
 TEST_DEFINES := -DLOGIC_CASES=\"$(CURDIR)/tests/cases/logic_cases.csv\"
 
-.PHONY: all test pytest signoff convert trim crossings rtl rtl-test logic-power layout layout-png
+.PHONY: all test pytest signoff convert trim crossings datasheet-plots rtl rtl-test logic-power layout layout-png
 
 all: rtl $(RTL_BUILD)/cdc_ctrl.syn.v layout
 
@@ -90,3 +90,14 @@ trim: rtl
 # block benches and trimmed conversions at the crossings of the ranges, recorded in doc/crossings.txt
 crossings: rtl
 	IMPCDC_JOBS=3 python3 scripts/crossings.py --jobs 2
+
+# curves of the datasheet, from the model at typical and one transistor conversion at Kx = +0.25
+# A missed row makes signoff sim exit 1, and the curves are still wanted then, so its status is
+# ignored; the plot script stops on any file that the runs did not leave.
+DATASHEET_BUILD := build/datasheet
+
+datasheet-plots: rtl layout
+	rm -rf $(DATASHEET_BUILD)/model $(DATASHEET_BUILD)/demo
+	-signoff sim signoff/impcdc.toml model --corner tt --out $(DATASHEET_BUILD)/model
+	-signoff sim signoff/impcdc.toml demo --corner tt --samples 0 --out $(DATASHEET_BUILD)/demo
+	$(PYTHON_EXE) scripts/datasheet_plots.py

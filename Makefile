@@ -100,4 +100,4 @@ datasheet-plots: rtl layout
 	rm -rf $(DATASHEET_BUILD)/model $(DATASHEET_BUILD)/demo
 	-signoff sim signoff/impcdc.toml model --corner tt --out $(DATASHEET_BUILD)/model
 	-signoff sim signoff/impcdc.toml demo --corner tt --samples 0 --out $(DATASHEET_BUILD)/demo
-	$(PYTHON_EXE) scripts/datasheet_plots.py
+	python3 scripts/datasheet_plots.py

@@ -16,8 +16,8 @@ before T1 brings SOUT to the comparator's threshold, so that the integrator's an
 offsets do not enter the code.
 
 Only the integrator core cdc_intcore (OTA, R and S1 to S4) is drawn and extracted so far. The bias,
-comparator, clock doubler and interface cells are schematics, and the control logic is synthesisable
-SystemVerilog that has not been placed and routed yet.
+comparator, clock doubler and interface cells are schematics. The control logic is synthesisable
+SystemVerilog, placed and routed by the kit's OpenROAD flow on sky130hd.
 
 Block diagram
 -------------
@@ -46,10 +46,10 @@ Block diagram
 Block       Contents                                                      View
 =========== ============================================================= ===================
 cdc_intcore OTA, R (2.5 MOhm at tt), S1 reference select, S2 T-switch, S3 drawn and extracted
-            reset switch, S4 steering switch
+            reset switch, S4 steering switch with its charge dummy
 cdc_comp    preamp, latch and clock doubler                               schematic
 cdc_bias    OTA and preamp bias currents                                  schematic
-cdc_ctrl    phase sequence, counters, CODE and ERR                        SystemVerilog
+cdc_ctrl    phase sequence, counters, CODE and ERR                        SystemVerilog, routed
 =========== ============================================================= ===================
 
 Pins
@@ -412,9 +412,12 @@ Production trim
 ---------------
 
 The trim runs at 27 C and 1.8 V. The part converts at two sensor states, Kx = -0.5 and +0.5, each at
-TRIM_GAIN 0, 2, 188 and 190 with TRIM_OFFSET 40, eight conversions in all. The preset of 40 keeps
-every reading clear of saturation, and the two lengths a clock apart at each end move N2 by half a
-count, which gives the fit resolution below one count. Every reading must end with ERR low.
+TRIM_GAIN 0, 2, 188 and 190 with TRIM_OFFSET 40, and each of these eight readings is repeated 8 times
+to average the comparator's and integrator's noise, 64 conversions in all (about 4 ms). The preset
+of 40 keeps every reading clear of saturation, and the two lengths a clock apart at each end move N2
+by half a count, which gives the fit resolution below one count. Every reading must end with ERR
+low. Transistor simulations are noiseless, and eight equal readings give the same fit as one, so the
+benches simulate each reading once.
 
 The readings go into a code file, a CSV file whose first line is the header
 ``kx,trim_gain,trim_offset,code,err``, with one reading a line. Blank lines and lines that begin with
@@ -440,7 +443,9 @@ The trim codes are then found by::
 For each state, the trim fits N2 = slope·N1 + latency by least squares, with N1 the T1 length in
 clocks and N2 = 256 + TRIM_OFFSET - CODE in half clocks. It interpolates both lines to Kx = 0, then
 searches every TRIM_GAIN and TRIM_OFFSET for the least worst predicted mean error at Kx = -0.5, 0
-and +0.5, and between equals for the least error at 0. The two codes are printed and written to the
+and +0.5, and between equals for the least error at 0. Two states cannot see the transfer's bow, so
+the code at Kx = 0 is predicted 0.3 LSB above the line through them (``--bow``, half the second
+difference of the trimmed transfer on the model and the transistors at typical). The two codes are printed and written to the
 output file, followed by comment lines with the fitted lines and the predicted errors. For the
 readings above::
 
@@ -511,21 +516,22 @@ T2 and returns CODE and ERR by the logic's own counting rules. It holds:
   slope over the OTA's unity-gain frequency and the output's mean excursion over its DC gain,
 - C1 in T1 and C1 and C2 in series in T2, with 0.2 pF of stray across each and Cg at SCP,
 - R's current delay and the integrator's lag on the T2 ramp, with the summing node's capacitance,
-- the leakage into the summing node in T1 and into SVG and SCP in T2, and the charge injected as S2
-  opens and S4 steers,
+- the leakage into the summing node in T1 and into SVG and SCP in T2, and the charge that S2's
+  opening and S4's steer leave on SVG (with R's summing end) and on SCP,
 - the reach of the coarse autozero against AUTOZERO_LIMIT, and the fine autozero's steps of VREFN,
-  seen through R's delay and the comparator's lag, ending two half clocks after the first high
-  evaluation,
+  seen through R's delay, the integrator's lag and the comparator's lag, ending two half clocks
+  after the first high evaluation,
 - the comparator's offset, lag and evaluation time after each edge, and each evaluation's T2 count,
 - the integrator's and the comparator's noise from the noise bench, drawn for every conversion.
 
-Its parameters come from five block decks (the core's operating points, the integrator's loop gain,
-a step of R, the switches, and the comparator), run at the process corner of the bench at 27 C and
+Its parameters come from six block decks in impcdc/blocks.py (the core's operating points, the
+integrator's loop gain, a step of R, the switches' leakage, the core's step at the change from T1 to
+T2 at two sensor states, and the comparator), run at the process corner of the bench at 27 C and
 1.8 V and at -40 C and 85 C with 1.62 V and 1.98 V. The decks hold the extracted core and the other
 blocks as schematics. The model bench runs the production trim on the model's noisy, quantised codes
-at 27 C and 1.8 V (the eight readings above), for Cg = 0 and 1 pF, then judges the mean error of 32
-conversions at Kx = -0.5, 0 and +0.5 at each of the five conditions, and the INL over 65 points at
-the trim's condition.
+at 27 C and 1.8 V (the readings above, each repeated 8 times), for Cg = 0 and 1 pF, then judges the
+mean error of 32 conversions at Kx = -0.5, 0 and +0.5 at each of the five conditions, and the INL
+over 65 points at the trim's condition.
 
 The model leaves out the OTA's higher poles and slewing, the comparator's hysteresis and kickback,
 the back-off and hold of the autozero (only the coarse phase's reach is checked), the power-on reset

@@ -577,3 +577,15 @@ the T2 slope (50.12 against 50.20 mV/us) agree within 0.6%. What is left lies in
 T2's ramp starts, 0.7 mV lower on the model. The fine autozero ends about 0.4 mV lower on the model,
 and R's delay, the integrator's lag and the charge of S2 and S4 together start T2 about 0.3 mV lower.
 Neither has been traced to a block run yet.
+
+The transfer's bend after the charge fixes
+------------------------------------------
+
+A charge Q left on SVG at the change from T1 to T2 moves SOUT by -Q/Cf, with Cf = C1·C2/(C1 + C2 + Cg),
+which is smallest at both ends of the range. Such a charge therefore bends the transfer as well as
+shifting it. With S2's wells on VDDA, S4's inverted control moved off R's summing end and the dummy
+on SVG, the charge at 27 C and 1.8 V went from -10.7 fC to +1.1 fC, and the transfer bench at tt
+on the extracted core gave a bend of -0.282 LSB (``signoff sim signoff/impcdc.toml transfer --corner
+tt``, fractional codes -121.84, 5.89 and 133.34), against -0.725 LSB in the last CI run before these
+changes. The row transfer_bend is met there. The OTA's own lag, which the three attempts of the
+section on the bend worked on, is unchanged.

@@ -497,8 +497,8 @@ their captions into build/datasheet and then draws them with scripts/datasheet_p
 
    One transistor conversion at tt, 27 C and 1.8 V, Kx = +0.25, Cg = 0, TRIM_GAIN 64 and
    TRIM_OFFSET 0 (untrimmed), extracted core with the rest as schematics (``signoff sim
-   signoff/impcdc.toml demo --corner tt --samples 0``). It gave CODE 55 with ERR low, a fractional
-   code of 61.214 from SOUT's crossing of VCM, and 14.775 us from START to DONE. The coarse
+   signoff/impcdc.toml demo --corner tt --samples 0``). It gave CODE 52 with ERR low, a fractional
+   code of 57.425 from SOUT's crossing of VCM, and 14.900 us from START to DONE. The coarse
    autozero ramped down (REFP), and T1 and T2 are named where REFP and REFN are held.
 
 .. figure:: cdc_intcore_layout.png

@@ -75,18 +75,19 @@ def _local_models(text, folder):
     return re.sub(r'(?im)^(\.model\b.*\bsim_args\s*=\s*\[\s*")([^"]+)', link, text)
 
 
-def run(name, text, minutes=30):
-    """Run one deck in its own folder and return the log. Any ngspice error raises."""
+def run(name, text):
+    """Run one deck in its own folder and return the log. Any ngspice error raises.
+
+    No time limit is set here: a run's wall time depends on the machine's load, and the bench's own
+    time-out in the signoff configuration ends a run that hangs.
+    """
     folder = work_folder() / name
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(_local_models(text, folder))
     log_path = folder / f"{name}.log"
-    try:
-        with open(log_path, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
+    with open(log_path, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     log = log_path.read_text(errors="replace")
     found = ERROR.search(log)
     if done.returncode or found:

@@ -150,7 +150,10 @@ where that run is still missing.
        mirror, but -0.51 LSB with the larger mirror that holds the offset drift and -0.53 LSB with a
        2.7 pF Miller capacitor, and the transfer bench on the extracted core -0.725 LSB. The row is
        open after these three attempts, because the core's own bend is -0.79 LSB at ss_cold and
-       0.5 LSB there needs about 1.6 times the unity-gain frequency.
+       0.5 LSB there needs about 1.6 times the unity-gain frequency. The charge left on SVG at the
+       change from T1 to T2 turned out to bend the transfer as well, through 1/Cf. Once S2's wells,
+       S4's control routing and S4's dummy had cut it from -10.7 to +1.1 fC, the transfer bench on the
+       extracted core gave -0.282 LSB at tt, and the row is met (design notes).
      - Row transfer_bend (second difference of the trimmed fractional codes, at most 0.5 LSB) in the
        transfer bench at tt. The crossings convert at Kx = -0.5 and +0.5 (``make crossings``).
    * - 18

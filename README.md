@@ -65,48 +65,47 @@ transfer bench also prints the model's fractional codes beside its three transis
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 9a31423 with an
-empty HOME), whose report is build/signoff/impcdc/spec/table.md. Each is the worst over the corners
-where its row runs. The trim, transfer, conversion, current, demo, noise and stability benches
-simulate the extracted integrator core with the rest of the converter as schematics, and the other
-rows stand on schematics alone. signoff's table calls every converter row "schematic", because
-cdc_bias, the comparator and the interface cells are not drawn. Rows not met yet and parts not built
-yet are in signoff/pending.
-
-That run ended SIGNOFF FAIL for one reason. The conversion bench, which starts the longest
-conversion from SOUT = 0, ran past its default 30 minutes at tt and ff_hot under the full CI load,
-so conversion_time and rail_start_low gave no value there. The benches that convert now allow 90
-minutes. Run alone, the same bench gave the figures in the table (`signoff sim signoff/impcdc.toml
-conversion --corner ss_cold`, and `signoff sim signoff/impcdc.toml conversion --corner tt,ff_hot` after
-the change, 11 minutes for both on two cores). Every other item of that run was met or is in
-signoff/pending, the drawn core's configuration ended SIGNOFF PASS, and all three planted faults
-were caught.
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit fa1112a with an
+empty HOME, 4447 s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. It ended SIGNOFF
+PASS for the drawn core and SIGNOFF OPEN for the converter, whose only failing rows are the two in
+signoff/pending, and all four planted faults were caught. Each figure is the worst over the corners
+where its row runs. The trim, transfer, conversion, current, demo, noise, stability, model, mismatch
+and agreement benches simulate the extracted integrator core with the rest of the converter as
+schematics, and the other rows stand on schematics alone. signoff's table calls every converter row
+"schematic", because cdc_bias, the comparator and the interface cells are not drawn. Model rows come
+from the model on block simulations of that run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| error_after_trim | -2 to +2 LSB | 2 LSB (code 130 at Kx = +0.5 after the trim at 27 C and 1.8 V) | ff_hot |
-| transfer_typical | -2 to +2 LSB | 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 155, TRIM_OFFSET 19) | tt |
-| transfer_bend (own) | -0.5 to +0.5 LSB | -0.725 LSB, not met (pending) | tt |
+| error_after_trim | -2 to +2 LSB | 1 LSB (code 129 at Kx = +0.5 after the trim at 27 C and 1.8 V) | ff_hot |
+| transfer_typical | -2 to +2 LSB | 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 156, TRIM_OFFSET 23) | tt |
+| transfer_bend (own) | -0.5 to +0.5 LSB | -0.282 LSB (fractional codes -121.84, 5.89, 133.34) | tt |
+| error_after_trim_model | -2 to +2 LSB | 1.156 LSB (model, five supply and temperature conditions, Cg = 0 and 1 pF) | ss_cold |
+| residual_offset | -0.75 to +0.75 LSB in 20 seeds | 0.297 LSB (model) | tt, sample 20 |
+| offset_before_trim (stretch) | reported | -12.45 to +20.48 LSB (model, TRIM_GAIN 64, TRIM_OFFSET 0) | tt |
+| inl (stretch) | at most 0.5 LSB | 0.232 LSB (model) | ss_cold |
+| mismatch_error_extremes (own) | -2 to +2 LSB in 20 seeds | -2.000 LSB (model, Kx = -0.5) | tt, sample 11 |
+| model_agreement | -1 to +1 LSB | -1.053 LSB (model 56.37, transistors 57.43), not met (pending) | tt |
+| model_agreement_states (own) | -1 to +1 LSB | -2.094, -1.363, -0.812 LSB at Kx = -0.5, 0, +0.5, not met (pending) | tt |
 | noise | at most 0.4 LSB | 0.258 LSB rms, an estimate from .noise | ff_hot |
-| phase_margin | at least 60 deg | 72.1 deg | ss_cold |
-| core_phase_margin (drawn core alone) | at least 60 deg | 72.1 deg | ss_cold |
+| phase_margin | at least 60 deg | 70.8 deg | ss_cold |
+| core_phase_margin (drawn core alone) | at least 60 deg | 70.8 deg | ss_cold |
 | startup | at most 5 us | 0 us after the 100 us ramp reaches 95% | all |
-| conversion_time | at most 25 us | 21.11 us (run alone; 20.86 us at tt, 20.61 us at ss_cold) | ff_hot |
-| supply_current | at most 220 uA | 197.4 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
+| conversion_time | at most 25 us | 22.11 us (20.86 us at tt) | ff_hot |
+| supply_current | at most 220 uA | 200.1 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
 | logic_bench | 0 failures | 0 | |
+| flow_slack | at least 0 ns | 0.128 ns, removal of the internal reset | fast corner |
+| flow_violations | at most 0 | 0 routing DRC and antenna violations | |
 | reference_switch (own) | at most 1000 Ohm | 712.5 Ohm | ss_cold |
 | ota_headroom (own) | at least 50 mV | 151.1 mV; 156.1 mV at tt, -40 C, 1.62 V | ss_cold |
 | ota_gain, ota_psrr (own) | at least 80 dB, 75 dB | 90.5 dB, 107.0 dB | ff_hot |
 | preamp_headroom (own) | at least 50 mV | 137.3 mV; 156.8 mV at tt, -40 C, 1.62 V | ss_cold |
 | preamp_gain (own) | at least 10 | 12.7 | ff_hot |
-| plate_settling (own) | at most 25 uV | 0.055 uV | ss_cold |
+| plate_settling (own) | at most 25 uV | 0.409 uV | ss_cold |
 | autozero_mismatch_errors, autozero_directions (own) | ERR 0 in every sample; share up 0.25 to 0.75 | ERR 0 in 4 of 4 samples; 3 of 4 ramped up | tt |
-| ota_offset_drift (own) | at most 60 uV in each of 20 seeds | 31.9 uV | tt, seed 10 |
-| autozero_reach (own) | at most 64 clocks in each of 20 seeds | 13.2 clocks | tt, seed 3 |
-| rail_start_high, rail_start_low (own) | ERR 0 | 0 (rail_start_low from the runs alone) | |
-| error_after_trim_model, inl, residual_offset, offset_before_trim, model_agreement | see the specification | not run: the model is not written yet | pending |
-| flow_slack | at least 0 ns | 0.128 ns, removal of the internal reset (run alone, see below) | fast corner |
-| flow_violations | at most 0 | 0 routing DRC and antenna violations (run alone) | |
+| ota_offset_drift (own) | at most 60 uV in each of 20 seeds | 31.9 uV | tt, sample 10 |
+| autozero_reach (own) | at most 64 clocks in each of 20 seeds | 13.2 clocks | tt, sample 3 |
+| rail_start_high, rail_start_low (own) | ERR 0 | 0 | |
 
 The drawn core measures 52,735 um2 with 1,914 fF of extracted wiring, passes DRC in KLayout and
 Magic and LVS with 96 devices and 14 ports (`signoff run signoff/cdc_intcore.toml`). Its picture is
@@ -118,7 +117,7 @@ in flow/cdc_ctrl), which repairs timing at a slow corner (ss, -40 C, 1.60 V) and
 and the extracted RC raised by 11% at the slow corner and lowered by 11% at the fast one, and counts
 the router's DRC violations and the antenna violations. On commit d5228a6 (`signoff sim
 signoff/impcdc.toml flow --corner tt`) the flow took 2.8 minutes on two cores and gave 459 cells in
-3,791 um2 on a die of 8,066 um2. The worst setup slack was 0.456 ns at the slow corner, on the path
+3,791 um2 on a die of 8,066 um2, and the CI run above gave the same slack. The worst setup slack was 0.456 ns at the slow corner, on the path
 from TRIM_GAIN to the falling-edge end of T1, and the worst hold slack 0.128 ns at the fast corner.
 No routing or antenna violation was left.
 
@@ -154,12 +153,14 @@ sign-off command `signoff`, which judges the benches against the specification's
 core's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items in signoff/pending.
 
-The last whole CI run took 3854 s on 8 cores, against the 30 minutes that CI aims at, most of it the
-46 transistor conversions of the trim, transfer, conversion, current and demo benches, which signoff
-runs side by side with three ngspice jobs each. Other work was running on the machine during its
-first 15 minutes. One extracted conversion at ss_cold (TRIM_GAIN 255, Kx = -0.5, Cg = 1 pF, from
-SOUT = 0 after a 5 us power-on reset) took about 9 minutes of wall time alone in `signoff sim
-signoff/impcdc.toml conversion --corner ss_cold`, and one trim reading at tt about 4.5 minutes.
+The last whole CI run took 4447 s on 8 cores, against the 30 minutes that CI aims at. Most of it is
+the 49 transistor conversions of the trim, transfer, conversion, current, demo and agreement benches,
+which signoff runs side by side with three ngspice jobs each, so that about 16 ngspice runs share the
+8 cores. Under that load one reading took about 13 minutes of CPU. The model and mismatch benches add
+block runs only (about 1 and 25 CPU-minutes). One extracted conversion at ss_cold (TRIM_GAIN 255,
+Kx = -0.5, Cg = 1 pF, from SOUT = 0 after a 5 us power-on reset) took about 9 minutes of wall time
+alone in `signoff sim signoff/impcdc.toml conversion --corner ss_cold`. A single ngspice run has no
+time limit of its own, and each converting bench allows 150 to 180 minutes.
 
 ## Files
 

@@ -195,9 +195,8 @@ clock. CODE and ERR hold until the next REPORT, and RST_N clears all three.
 Electrical characteristics
 --------------------------
 
-Transistor figures come from one whole CI run (``.ci/run`` on a clean clone of commit 9a31423), as
-recorded in the Results section of the project overview. The circuit, layout and logic have not
-changed since that commit. Each figure is the worst over the corners where its row runs (tt at 27 C
+Every figure comes from one whole CI run (``.ci/run`` on a clean clone of commit fa1112a, 4447 s), as
+recorded in the Results section of the project overview. Each figure is the worst over the corners where its row runs (tt at 27 C
 and 1.8 V, ss_cold at -40 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and
 C). The Source column reads "extracted core" where the bench simulates the extracted integrator core
 with the rest of the converter as schematics, and "schematic" where every block is a schematic.
@@ -214,19 +213,19 @@ with the rest of the converter as schematics, and "schematic" where every block 
      - Run
    * - error_after_trim
      - -2 to +2 LSB
-     - 2 LSB (code 130 at Kx = +0.5)
+     - 1 LSB (code 129 at Kx = +0.5)
      - ff_hot
      - extracted core
      - CI run, trim bench
    * - transfer_typical
      - -2 to +2 LSB
-     - 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF)
+     - 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 156, TRIM_OFFSET 23)
      - tt
      - extracted core
      - CI run, transfer bench
    * - transfer_bend (own row)
      - -0.5 to +0.5 LSB
-     - -0.725 LSB, not met
+     - -0.282 LSB (fractional codes -121.84, 5.89 and 133.34)
      - tt
      - extracted core
      - CI run, transfer bench
@@ -238,13 +237,13 @@ with the rest of the converter as schematics, and "schematic" where every block 
      - CI run, noise bench
    * - phase_margin
      - at least 60 deg
-     - 72.1 deg
+     - 70.8 deg
      - ss_cold
      - extracted core
      - CI run, stability bench
    * - core_phase_margin (own row)
      - at least 60 deg
-     - 72.1 deg
+     - 70.8 deg
      - ss_cold
      - extracted core alone
      - CI run, the core's configuration
@@ -256,13 +255,13 @@ with the rest of the converter as schematics, and "schematic" where every block 
      - CI run, startup bench
    * - conversion_time
      - at most 25 us
-     - 21.11 us (20.86 us at tt, 20.61 us at ss_cold)
+     - 22.11 us (20.86 us at tt)
      - ff_hot
      - extracted core
-     - conversion bench, run alone
+     - CI run, conversion bench
    * - supply_current
      - at most 220 uA
-     - 197.4 uA while converting, logic included
+     - 200.1 uA while converting, logic included
      - tt
      - extracted core
      - CI run, current bench
@@ -310,7 +309,7 @@ with the rest of the converter as schematics, and "schematic" where every block 
      - CI run, preamp_headroom bench
    * - plate_settling (own row)
      - at most 25 uV
-     - 0.055 uV
+     - 0.409 uV
      - ss_cold
      - extracted core
      - CI run, trim bench
@@ -349,64 +348,55 @@ with the rest of the converter as schematics, and "schematic" where every block 
      - 0
      - all
      - extracted core
-     - conversion bench, run alone
+     - CI run, conversion bench
 
-That run ended SIGNOFF FAIL for one reason only. The conversion bench ran past its time limit at tt
-and ff_hot under the full CI load, so conversion_time and rail_start_low come from ``signoff sim
-signoff/impcdc.toml conversion --corner ss_cold`` and ``signoff sim signoff/impcdc.toml conversion
---corner tt,ff_hot``, each run alone. Its conversion (TRIM_GAIN 255, Kx = -0.5, Cg = 1 pF, from SOUT
-at 0 V after a 5 us power-on reset) is the longest. transfer_bend is an open item after three
-attempts (Design notes, section Bend of the trimmed transfer at Kx = -0.5). The logic's flow rows,
-flow_slack and flow_violations, have no figure, because the flow script is not written yet.
+The logic's flow rows are met in the same run: the worst slack is 0.128 ns (hold at the fast corner)
+and the routed layout has no routing or antenna violation.
 
-The model rows below come from runs of the present model made for this datasheet, ``signoff sim
-signoff/impcdc.toml model --corner tt`` (50 s), ``signoff sim signoff/impcdc.toml model --corner
-ss_cold,ff_hot`` (54 s) and ``signoff sim signoff/impcdc.toml agreement --corner tt`` (35 minutes on
-one core). Each error is the mean of 32 conversions less 256·Kx, the worst over Cg = 0 and 1 pF,
-Kx = -0.5, 0 and +0.5 and the five supply and temperature conditions of the model bench. In these
-runs both error_after_trim_model and inl miss their limits, and the largest errors lie at 1.98 V. A
-cell that reads ``see signoff report`` has no run yet and names the row that fills it.
+The model rows come from the model bench at each corner, the mismatch bench (20 samples at tt) and
+the agreement bench of the same run, on block simulations of the extracted core with the other
+blocks as schematics. Each error is the mean of 32 conversions less 256·Kx, the worst over Cg = 0
+and 1 pF, Kx = -0.5, 0 and +0.5 and the five supply and temperature conditions of the model bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 14 20 20 16 14
+   :widths: 24 18 30 28
 
    * - Row
      - Limit
-     - tt
-     - ss_cold
-     - ff_hot
-     - Run
+     - Value
+     - Where
    * - error_after_trim_model
      - -2 to +2 LSB
-     - +2.031 LSB, not met (Cg = 1 pF, -40 C, 1.98 V, Kx = 0)
-     - +2.250 LSB, not met (Cg = 1 pF, -40 C, 1.98 V, Kx = 0)
-     - +1.969 LSB (Cg = 0, 85 C, 1.98 V, Kx = 0)
-     - model bench
+     - 1.156 LSB (-1.031 to 1.156 over the corners)
+     - ss_cold
    * - inl (stretch)
      - at most 0.5 LSB
-     - 0.594 LSB, not met (Cg = 1 pF)
-     - 0.792 LSB, not met (Cg = 1 pF)
-     - 0.498 LSB (Cg = 0)
-     - model bench
-   * - model_agreement
-     - -1 to +1 LSB
-     - -0.172 LSB (fractional codes 61.042 in the model, 61.214 on transistors)
-     - not a corner of this row
-     - not a corner of this row
-     - agreement bench
+     - 0.232 LSB
+     - ss_cold
    * - residual_offset
      - -0.75 to +0.75 LSB in each of 20 seeds
-     - see signoff report (residual_offset)
-     - not a corner of this row
-     - not a corner of this row
-     - no run, the mismatch bench is not in the converter's configuration yet
+     - 0.297 LSB (-0.125 to 0.297)
+     - tt, sample 20
    * - offset_before_trim (stretch)
      - reported, 20 seeds
-     - see signoff report (offset_before_trim)
-     - not a corner of this row
-     - not a corner of this row
-     - no run, as above
+     - -12.45 to +20.48 LSB at TRIM_GAIN 64, TRIM_OFFSET 0
+     - tt
+   * - mismatch_error_extremes (own row)
+     - -2 to +2 LSB in each of 20 seeds
+     - -2.000 LSB at Kx = -0.5
+     - tt, sample 11
+   * - model_agreement
+     - -1 to +1 LSB
+     - -1.053 LSB (model 56.37, transistors 57.43), not met
+     - tt
+   * - model_agreement_states (own row)
+     - -1 to +1 LSB
+     - -2.094, -1.363 and -0.812 LSB at Kx = -0.5, 0 and +0.5, not met
+     - tt
+
+The two agreement rows are open items. Their attempts and what is known of the remaining
+difference are in the design notes (section Model against the transistors).
 
 Production trim
 ---------------
@@ -422,19 +412,18 @@ benches simulate each reading once.
 The readings go into a code file, a CSV file whose first line is the header
 ``kx,trim_gain,trim_offset,code,err``, with one reading a line. Blank lines and lines that begin with
 ``#`` are skipped. Kx lies between -1 and 1, TRIM_GAIN between 0 and 255, TRIM_OFFSET between -64 and
-63, CODE between -256 and 255 and ERR is 0 or 1. The readings of the trim bench at tt, on the
-extracted core with the rest as schematics (``signoff sim signoff/impcdc.toml trim --corner tt``),
-were::
+63, CODE between -256 and 255 and ERR is 0 or 1. The readings of the trim bench at tt in the CI run
+above, on the extracted core with the rest as schematics, were::
 
    kx,trim_gain,trim_offset,code,err
-   -0.5,0,40,-40,0
-   -0.5,2,40,-42,0
-   -0.5,188,40,-179,0
-   -0.5,190,40,-180,0
-   0.5,0,40,173,0
-   0.5,2,40,173,0
-   0.5,188,40,124,0
-   0.5,190,40,123,0
+   -0.5,0,40,-42,0
+   -0.5,2,40,-44,0
+   -0.5,188,40,-181,0
+   -0.5,190,40,-182,0
+   0.5,0,40,169,0
+   0.5,2,40,169,0
+   0.5,188,40,120,0
+   0.5,190,40,119,0
 
 The trim codes are then found by::
 
@@ -449,16 +438,16 @@ difference of the trimmed transfer on the model and the transistors at typical).
 output file, followed by comment lines with the fitted lines and the predicted errors. For the
 readings above::
 
-   trim_gain = 89
-   trim_offset = 18
-   # Kx -0.5: N2 = 1.47341 * N1 + 6.220
-   # Kx +0.5: N2 = 0.52659 * N1 + 4.780
-   # predicted mean error at Kx -0.5: +0.170 LSB
-   # predicted mean error at Kx +0: +0.000 LSB
-   # predicted mean error at Kx +0.5: -0.170 LSB
+   trim_gain = 93
+   trim_offset = 23
+   # Kx -0.5: N2 = 1.47341 * N1 + 8.220
+   # Kx +0.5: N2 = 0.52659 * N1 + 8.780
+   # predicted mean error at Kx -0.5: +0.223 LSB
+   # predicted mean error at Kx +0: +0.300 LSB
+   # predicted mean error at Kx +0.5: -0.223 LSB
 
 With these codes, the bench's check conversion at Kx = +0.5, the first after power-up with SOUT at
-VDDA, gave CODE 128 with ERR low. The nine conversions of that run took 73 minutes on one core.
+VDDA, gave CODE 128 with ERR low.
 
 The command exits with 1 and one line on standard error, and writes no output file, when the code
 file cannot be read or is garbled, or when the readings cannot be trimmed:
@@ -536,7 +525,7 @@ over 65 points at the trim's condition.
 The model leaves out the OTA's higher poles and slewing, the comparator's hysteresis and kickback,
 the back-off and hold of the autozero (only the coarse phase's reach is checked), the power-on reset
 and rail starts, the supply current, and device mismatch, which only the mismatch bench adds. It is
-judged against transistor conversions at typical by the agreement bench. In the run above, the model
-read 0.172 LSB below the transistors at Kx = +0.25. At Kx = -0.5, 0 and +0.5 (TRIM_GAIN 156,
-TRIM_OFFSET 29, Cg = 1 pF) the same run put the model +0.443, -0.068 and -0.807 LSB from the
-transistors, mostly a difference of slope. No row judges these three points.
+judged against transistor conversions at typical by the agreement bench and, at the transfer
+bench's three states, by the transfer bench itself. In the CI run above, the model read 1.05 LSB
+below the transistors at Kx = +0.25, and 2.09, 1.36 and 0.81 LSB below them at Kx = -0.5, 0 and
++0.5 (TRIM_GAIN 156, TRIM_OFFSET 23, Cg = 1 pF), so both rows are open.

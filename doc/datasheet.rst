@@ -433,8 +433,10 @@ For each state, the trim fits N2 = slope·N1 + latency by least squares, with N1
 clocks and N2 = 256 + TRIM_OFFSET - CODE in half clocks. It interpolates both lines to Kx = 0, then
 searches every TRIM_GAIN and TRIM_OFFSET for the least worst predicted mean error at Kx = -0.5, 0
 and +0.5, and between equals for the least error at 0. Two states cannot see the transfer's bow, so
-the code at Kx = 0 is predicted 0.3 LSB above the line through them (``--bow``, half the second
-difference of the trimmed transfer on the model and the transistors at typical). The two codes are printed and written to the
+the code at Kx = 0 is predicted 0.3 LSB above the line through them (``--bow``). The value was set
+from the trimmed transfer's second difference at typical, -0.6 LSB on the model and -0.73 LSB on the
+transistors at the time. In the CI run above these read -0.46 and -0.28 LSB, so the bow is now a
+little larger than the transfer's. The two codes are printed and written to the
 output file, followed by comment lines with the fitted lines and the predicted errors. For the
 readings above::
 

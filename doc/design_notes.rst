@@ -520,7 +520,9 @@ controls and rsum with the plate nets, shielded by the supplies and VCM. The cou
 against 1.85 fF from S4SVG, which rises at the same moment. The worst error after trim on the model
 at tt went from -2.19 to -1.59 LSB (85 C, 1.62 V, Kx = -0.5), and over the three corners it is now
 -1.84 LSB at ff_hot, 85 C, 1.62 V (``signoff sim signoff/impcdc.toml model --corner C``, extracted
-core). DRC and LVS still pass and the core's phase margin is 70.8 degrees at ss_cold.
+core). These model figures, and the ramp_lag comparison above, were made while the switches deck
+still read T2's leakage before the step on SCP had settled (0.43 nA instead of about 1 pA, see the
+section on the model against the transistors). DRC and LVS still pass and the core's phase margin is 70.8 degrees at ss_cold.
 
 The charge left on the summing node at the change from T1 to T2 still fell with the supply, from
 -3.5 fC at 1.62 V to -6.1 fC at 1.98 V at 85 C (transition deck, extracted, tt), and in one of 160
@@ -553,6 +555,10 @@ Transistor runs are noiseless, and eight equal readings give the same fit as one
 simulated once. Replayed on the block parameters of the same 20 samples, the worst residual offset
 was 0.92 LSB with neither change, 0.69 LSB with the repeats alone and 0.48 LSB with both, while the
 worst error at Kx = -0.5 at the supply and temperature extremes went from 1.34 to 1.31 LSB.
+After the charge fixes below, the second difference of the trimmed transfer at tt read -0.46 LSB on
+the model and -0.28 LSB on the transistors (CI run on fa1112a, transfer bench), so a bow of 0.3 LSB
+is now somewhat more than half of either. The bow was not reset. In that run the residual offset
+was 0.297 LSB at worst over the 20 samples.
 
 Model against the transistors
 -----------------------------

@@ -11,8 +11,8 @@ GAIN_CODES = range(256)
 OFFSET_CODES = range(-64, 64)
 COLUMNS = ("kx", "trim_gain", "trim_offset", "code", "err")
 # Two states can't see the transfer's bow, so the search takes the code at Kx = 0 to lie this far above
-# the line through them: half the second difference of the trimmed transfer, -0.6 LSB on the model at
-# typical and -0.73 LSB on the transistors' transfer bench.
+# the line through them. It was set from second differences of -0.6 LSB (model) and -0.73 LSB
+# (transistors) at typical; after the later charge fixes these read -0.46 and -0.28 LSB.
 BOW = 0.3
 
 

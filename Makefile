@@ -79,25 +79,29 @@ signoff:
 	grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status
 
+# Every target below runs benches on the drawn blocks' extracted netlists, so it builds the layouts
+# first. Run by hand, each lets three ngspice runs of a bench go side by side.
+HAND_JOBS := IMPCDC_JOBS=3
+
 # the converter model on its block runs at typical
-model:
-	signoff sim signoff/impcdc.toml model --corner tt
+model: layout
+	$(HAND_JOBS) signoff sim signoff/impcdc.toml model --corner tt
 
 # one conversion at typical, Kx = +0.25
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/impcdc.toml demo --corner tt --samples 0
 
 # production trim on transistors at typical, recorded in doc/trim_typical.txt
-trim: rtl
-	signoff sim signoff/impcdc.toml trim --corner tt --out build/trim > build/trim.log
+trim: rtl layout
+	$(HAND_JOBS) signoff sim signoff/impcdc.toml trim --corner tt --out build/trim > build/trim.log
 	cat build/trim.log
-	{ echo "make trim: signoff sim signoff/impcdc.toml trim --corner tt (schematic)"; cat build/trim.log; \
+	{ echo "make trim: signoff sim signoff/impcdc.toml trim --corner tt, on transistors; the last line of its output names the blocks that were simulated as schematics"; cat build/trim.log; \
 	  echo; echo "codes read"; cat build/trim/spec/trim/tt/codes.csv; \
 	  echo; echo "trim result"; cat build/trim/spec/trim/tt/trim.txt; } > doc/trim_typical.txt
 
 # block benches and trimmed conversions at the crossings of the ranges, recorded in doc/crossings.txt
-crossings: rtl
-	IMPCDC_JOBS=3 python3 scripts/crossings.py --jobs 2
+crossings: rtl layout
+	$(HAND_JOBS) python3 scripts/crossings.py --jobs 2
 
 # curves of the datasheet, from the model at typical and one transistor conversion at Kx = +0.25
 # A missed row makes signoff sim exit 1, and the curves are still wanted then, so its status is
@@ -106,6 +110,6 @@ DATASHEET_BUILD := build/datasheet
 
 datasheet-plots: rtl layout
 	rm -rf $(DATASHEET_BUILD)/model $(DATASHEET_BUILD)/demo
-	-signoff sim signoff/impcdc.toml model --corner tt --out $(DATASHEET_BUILD)/model
+	-$(HAND_JOBS) signoff sim signoff/impcdc.toml model --corner tt --out $(DATASHEET_BUILD)/model
 	-signoff sim signoff/impcdc.toml demo --corner tt --samples 0 --out $(DATASHEET_BUILD)/demo
 	python3 scripts/datasheet_plots.py

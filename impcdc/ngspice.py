@@ -97,8 +97,13 @@ def run(name, text):
 
 
 def run_all(jobs, workers=None):
-    """Run (name, text) decks side by side, one ngspice thread each."""
-    workers = workers or int(os.environ.get("IMPCDC_JOBS", "3"))
+    """Run (name, text) decks, one at a time unless IMPCDC_JOBS allows more side by side.
+
+    signoff hands each command bench one core and runs as many benches as it has cores, so a bench
+    that starts more runs of its own overloads the machine, and each run then costs more CPU time.
+    Runs by hand outside signoff can set IMPCDC_JOBS.
+    """
+    workers = workers or int(os.environ.get("IMPCDC_JOBS", "1"))
     with ThreadPoolExecutor(max(1, workers)) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
 

@@ -17,7 +17,7 @@ vdig vdig 0 {vdd}
 xbias vdda 0 iota ipre cdc_bias
 """
 
-# references through the pins' 1 kOhm, as on the converter's bench
+# references through the pins' 1 kOhm, as on the converter's bench, with the decoupling of cdc_afe
 REFERENCES = """vcms vcms 0 0.9
 rcm vcms vcm 1k
 ccm vcm 0 2p
@@ -27,6 +27,9 @@ crp vrefp 0 2p
 vrns vrns 0 0.65
 rrn vrns vrefn 1k
 crn vrefn 0 2p
+xccm vcm 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=10 mult=10
+xcrp vrefp 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3
+xcrn vrefn 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=3 mult=3
 """
 
 # The core as a follower, as in reset, takes each reference in turn. The supply's current into the
@@ -83,70 +86,120 @@ rscp scp vcm 1e13
 .ends loopcase
 """
 
-# The OTA's own DC gain with its output at 0.8 V, the middle of the ramps, as in the headroom bench:
-# a DC loop through a choke and the AC drive through 1 F.
-GAIN_COPY = """.subckt gaincopy vdda out inn vout=0.8
+# The common plate's own capacitance in T2, from the current that an AC drive on SCP draws with SVG
+# and SOUT held, so that the loop gains above give the summing node's capacitance apart from it.
+PLATE_CASE = """.subckt platecase vdda scp
 xbias vdda 0 iota ipre cdc_bias
 xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-vcm vcm 0 0.9
-xota vdda 0 vcm inn out iota cdc_ota
-vshift shift out {0.9 - vout}
-lbreak shift inn 1G
-cbreak inn drive 1
-vdrive drive 0 0 ac 1
-cload out 0 2p
-.ends gaincopy
+""" + REFERENCES + """vselp selp 0 0
+vseln seln 0 0
+vs2 s2on 0 0
+vs3 s3on 0 0
+vs4 s4svg 0 {vdd}
+xcore vdda 0 vcm vrefp vrefn svg scp sout iota selp seln s2on s3on s4svg cdc_intcore
+vsvg svg 0 0.9
+vsout sout 0 0.9
+.ends platecase
 """
 
-LOOP = "vdd vdda 0 {vdd}\n" + LOOP_CASE + GAIN_COPY + """xmid vdda mid_sout mid_c1t loopcase kx=0
+# The OTA's DC gain inside the core with its output at 0.8 V, the middle of the ramps, as in the
+# headroom bench: a DC loop from SOUT to SVG through a choke and the AC drive through 1 F. S2 and S3
+# are open and S1 holds R at VCM.
+GAIN_CASE = """.subckt gaincase vdda sout svg
+xbias vdda 0 iota ipre cdc_bias
+xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+""" + REFERENCES + """vselp selp 0 0
+vseln seln 0 0
+vs2 s2on 0 0
+vs3 s3on 0 0
+vs4 s4svg 0 0
+xcore vdda 0 vcm vrefp vrefn svg scp sout iota selp seln s2on s3on s4svg cdc_intcore
+vshift shift sout 0.1
+lbreak shift svg 1G
+cbreak svg drive 1
+vdrive drive 0 0 ac 1
+cload sout 0 2p
+.ends gaincase
+"""
+
+LOOP = "vdd vdda 0 {vdd}\n" + LOOP_CASE + PLATE_CASE + GAIN_CASE + """xmid vdda mid_sout mid_c1t loopcase kx=0
 xend vdda end_sout end_c1t loopcase kx=0.5
-xgain vdda gain_out gain_inn gaincopy
+xplate vdda plate_scp platecase
+vplate plate_scp 0 dc 0.9 ac 1
+xgain vdda gain_out gain_inn gaincase
 
 .control
 ac dec 10 1 1meg
 let t_mid = mag(-v(mid_sout)/v(mid_c1t))
 let t_end = mag(-v(end_sout)/v(end_c1t))
 let gain = mag(v(gain_out)/v(gain_inn))
+let plate = -imag(i(vplate))/(2*pi*frequency)
 meas ac a0 find gain at=1
 meas ac loop_mid_100k find t_mid at=100k
 meas ac loop_end_100k find t_end at=100k
+meas ac c_scp find plate at=100k
 .endc
 """
 
-# R alone, stepped from VCM to VREFP at its far end with its summing end held at VCM: its delay is
-# the area between the settled current and its rise, divided by the settled current.
-RESISTOR = """vfar rfar 0 pwl(0 0.9 10n 0.9 10.5n 1.15)
-vsum rsum 0 0.9
-xr rfar rsum 0 cdc_rint
+# The core with SVG, SCP and SOUT held, its controls from the drivers of cdc_afe. In T1 (S2 closed,
+# R into SCP) S1 takes VREFP for 1 us: the charge into SCP over the settled current, less the 1 us,
+# is how much longer T1's charge lasts than T1. In T2 (S2 open, R into SVG) S1 takes VREFN: R's delay
+# is the area between the settled current and its rise, divided by the settled current, from the
+# middle of the select's edge.
+RESISTOR_CASE = """.subckt rcase vdda sel s2 s4 svg scp
+xbias vdda 0 iota ipre cdc_bias
+xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+""" + REFERENCES + """xdsel sel 0 0 vdda vdda selected sky130_fd_sc_hd__buf_2
+xd2 s2 0 0 vdda vdda s2on sky130_fd_sc_hd__buf_2
+xd4 s4 0 0 vdda vdda s4svg sky130_fd_sc_hd__buf_2
+vs3 s3on 0 0
+xcore vdda 0 vcm vrefp vrefn svg scp sout iota {selectors} s2on s3on s4svg cdc_intcore
+vsout sout 0 0.9
+.ends rcase
+"""
+
+RESISTOR = "vdd vdda 0 {vdd}\n" + RESISTOR_CASE.replace("{selectors}", "selected 0").replace("rcase", "pcase") \
+    + RESISTOR_CASE.replace("{selectors}", "0 selected").replace("rcase", "ncase") + """vs2on s2hi 0 {vdd}
+vs4scp s4lo 0 0
+vs4svg s4hi 0 {vdd}
+vs2off s2lo 0 0
+vselp selp 0 pwl(0 0 100n 0 100.5n {vdd} 1.1u {vdd} 1.1005u 0)
+vseln seln 0 pwl(0 0 100n 0 100.5n {vdd})
+vsvgp svgp 0 0.9
+vscpp scpp 0 0.9
+vsvgn svgn 0 0.9
+vscpn scpn 0 0.9
+xt1 vdda selp s2hi s4lo svgp scpp pcase
+xt2 vdda seln s2lo s4hi svgn scpn ncase
 
 .control
-tran 1n 2u 0 1n
-meas tran r_settled find i(vsum) at=2u
-meas tran r_charge integ i(vsum) from=10n to=2u
-let r_ohm = 0.25/abs(r_settled)
-let r_delay = (2u - 10n) - r_charge/r_settled
-print r_ohm r_delay
+tran 0.1n 2u 0 1n
+meas tran t1_settled find i(vscpp) at=1.09u
+meas tran t1_charge integ i(vscpp) from=100n to=2u
+let t1_extra = t1_charge/t1_settled - 1u
+meas tran t2_settled find i(vsvgn) at=2u
+meas tran t2_charge integ i(vsvgn) from=100.25n to=2u
+let r_delay = (2u - 100.25n) - t2_charge/t2_settled
+print t1_extra r_delay
 .endc
 """
 
-# With S2 closed and SOUT 0.2 V below the virtual ground, as in T1, the current into SVG and SCP is
-# T1's leakage. Once S2 has opened and S4 has steered R to SVG, SCP moves 0.1 V below the virtual
-# ground, as in T2, for T2's leakage. A held node's current is counted into its source's positive
-# node, which is the current that the switches put into it. The step on SCP takes some hundreds of
-# ns to settle through the T-switch's middle node, so T2's leakage is averaged from 1 us on.
-SWITCHES = """vdd vdda 0 {vdd}
+# The core with SVG, SCP and SOUT held and S1 at VCM. With S2 closed and SOUT 0.2 V below the
+# virtual ground, as in T1, the current into SVG and SCP is T1's leakage. Once S2 has opened and S4
+# has steered R to SVG, SCP moves 0.1 V below the virtual ground, as in T2, for T2's leakage. A held
+# node's current is counted into its source's positive node, which is the current that the core puts
+# into it. The step on SCP takes some hundreds of ns to settle through the T-switch's middle node, so
+# T2's leakage is averaged from 1 us on.
+SWITCHES = BIAS + REFERENCES + """xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 vsvg svg 0 0.9
 vscp scp 0 pwl(0 0.9 200n 0.9 201n 0.8)
 vsout sout 0 0.7
-vmid mid 0 0.9
-vfar rfar 0 0.9
+vselp selp 0 0
+vseln seln 0 0
 vs2 s2on 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
 vs4 s4svg 0 pwl(0 0 131.25n 0 131.75n {vdd})
 vs3 s3on 0 0
-xs2 svg scp mid s2on vdda 0 cdc_tsw
-xs3 sout scp s3on vdda 0 cdc_rstsw
-xs4 rsum scp svg s4svg vdda 0 cdc_steersw
-xr rfar rsum 0 cdc_rint
+xcore vdda 0 vcm vrefp vrefn svg scp sout iota selp seln s2on s3on s4svg cdc_intcore
 
 .control
 tran 0.1n 1.2u 0 0.5n
@@ -160,17 +213,20 @@ print leak_svg leak_scp leak_t1
 """
 
 # The core with the sensor as in SETTLE, then S2 opening and S4 steering R to SVG as the logic does,
-# one clock apart, and no T2. The step of SOUT once the summing node and R have settled holds the
-# charge that the two switches leave on SVG (with R's summing end) and on SCP, which two feedback
-# capacitances tell apart.
+# one clock apart through the drivers of cdc_afe, and no T2. The step of SOUT once the summing node
+# and R have settled holds the charge that the two switches leave on SVG (with R's summing end) and
+# on SCP, which two feedback capacitances tell apart.
 TRANSITION_CASE = """.subckt stepcase vdda sout vcm kx=0
 xbias vdda 0 iota ipre cdc_bias
 xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """ + REFERENCES + """vselp selp 0 0
 vseln seln 0 0
-vs2 s2on 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
-vs3 s3on 0 pwl(0 {vdd} 0.3u {vdd} 0.3005u 0)
-vs4 s4svg 0 pwl(0 0 1.03125u 0 1.03175u {vdd})
+vs2 s2 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
+vs3 s3 0 pwl(0 {vdd} 0.3u {vdd} 0.3005u 0)
+vs4 s4 0 pwl(0 0 1.03125u 0 1.03175u {vdd})
+xd2 s2 0 0 vdda vdda s2on sky130_fd_sc_hd__buf_2
+xd3 s3 0 0 vdda vdda s3on sky130_fd_sc_hd__buf_2
+xd4 s4 0 0 vdda vdda s4svg sky130_fd_sc_hd__buf_2
 xcore vdda 0 vcm vrefp vrefn svg scp sout iota selp seln s2on s3on s4svg cdc_intcore
 c1 sout scp {4p*(1+kx) + 0.2p}
 c2 scp svg {4p*(1-kx) + 0.2p}
@@ -237,8 +293,7 @@ print eval_after_edge pulse_width
 
 DECKS = {"core": CORE, "loop": LOOP, "resistor": RESISTOR, "switches": SWITCHES, "transition": TRANSITION, "comparator": COMPARATOR}
 PARENTS = ("spice/cdc_intcore.spice", "spice/cdc_comp.spice")
-CELLS = ["cdc_bias", "cdc_intcore", "cdc_ota", "cdc_rint", "cdc_tsw", "cdc_rstsw", "cdc_steersw", "cdc_preamp", "cdc_latch", "cdc_clkdbl",
-         "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
+
 
 
 @dataclass(frozen=True)
@@ -250,8 +305,10 @@ class Blocks:
     i2: float             # static T2 current into VREFN (A)
     a0: float             # OTA DC gain
     unity: float          # OTA unity-gain angular frequency (rad/s)
-    c_sum: float          # summing-node capacitance to ground (F)
-    r_delay: float        # R's current delay (s)
+    c_svg: float          # summing-node capacitance to ground in T2, the OTA's input included (F)
+    c_scp: float          # common plate's own capacitance to ground in T2 (F)
+    r_delay: float        # delay of R's current behind the select at the start of T2 (s)
+    t1_extra: float       # how much longer T1's charge lasts than T1 (s)
     leak_t1: float        # leakage into the summing node in T1 (A)
     leak_svg: float       # leakage into SVG in T2 (A)
     leak_scp: float       # leakage into SCP in T2 (A)
@@ -266,47 +323,63 @@ class Blocks:
 def feedback_pair(kx, cp=0.2e-12, c0=4e-12):
     c1 = c0 * (1 + kx) + cp
     c2 = c0 * (1 - kx) + cp
-    return c1 * c2 / (c1 + c2)
+    return c1, c2
 
 
-def _series_and_c1(kx, cp=0.2e-12, c0=4e-12):
-    return feedback_pair(kx, cp, c0), c0 * (1 + kx) + cp
+def inverse_feedback(c1, c2, c_plate, c_svg):
+    """1/F of the T2 loop: SOUT through C1 to SCP, loaded by c_plate, then C2 to SVG, loaded by c_svg."""
+    return (1 + c_plate / c1) * (1 + c_svg / c2) + c_svg / c1
 
 
 def _needed(found, names, deck):
     missing = [name for name in names if name not in found]
     if missing:
         raise ngspice.SimulationError(f"the {deck} block run printed no {', '.join(missing)}")
+    bad = [name for name in names if not math.isfinite(found[name])]
+    if bad:
+        raise ngspice.SimulationError(f"the {deck} block run printed no number for {', '.join(bad)}")
     return [found[name] for name in names]
 
 
+def summing_node(loop_mid, loop_end, c_scp, omega):
+    """wu and SVG's capacitance from the T2 loop gains |T| = F wu/w at Kx = 0 and +0.5 (Cg = 0)."""
+    mid, end = feedback_pair(0.0), feedback_pair(0.5)
+
+    def ratio(c_svg):
+        return inverse_feedback(*end, c_scp, c_svg) / inverse_feedback(*mid, c_scp, c_svg)
+
+    # the ratio of the gains rises with SVG's capacitance from its value with none
+    wanted = loop_mid / loop_end
+    low, high = 0.0, 100e-12
+    if not ratio(low) <= wanted < ratio(high):
+        raise ngspice.SimulationError(f"the loop gains {loop_mid:.4g} and {loop_end:.4g} at 100 kHz give no unity-gain frequency")
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if ratio(middle) < wanted else (low, middle)
+    c_svg = (low + high) / 2
+    return loop_mid * omega * inverse_feedback(*mid, c_scp, c_svg), c_svg
+
+
 def parameters(logs, temp, vdd):
-    """Blocks from the logs of the five decks at one condition."""
+    """Blocks from the logs of the six decks at one condition."""
     vos, i1, i2 = _needed(ngspice.values(logs["core"]), ["vos", "i1", "i2"], "core")
-    a0, loop_mid, loop_end = _needed(ngspice.values(logs["loop"]), ["a0", "loop_mid_100k", "loop_end_100k"], "loop")
-    (r_delay,) = _needed(ngspice.values(logs["resistor"]), ["r_delay"], "resistor")
+    a0, loop_mid, loop_end, c_scp = _needed(ngspice.values(logs["loop"]), ["a0", "loop_mid_100k", "loop_end_100k", "c_scp"], "loop")
+    t1_extra, r_delay = _needed(ngspice.values(logs["resistor"]), ["t1_extra", "r_delay"], "resistor")
     leak_svg, leak_scp, leak_t1 = _needed(ngspice.values(logs["switches"]), ["leak_svg", "leak_scp", "leak_t1"], "switches")
     step_mid, step_end = _needed(ngspice.values(logs["transition"]), ["step_mid", "step_end"], "transition")
     offset, lag, eval_after_edge, pulse_width = _needed(ngspice.values(logs["comparator"]),
                                                         ["comparator_offset", "comparator_lag", "eval_after_edge", "pulse_width"], "comparator")
+    unity, c_svg = summing_node(loop_mid, loop_end, c_scp, 2 * math.pi * 100e3)
 
-    # integrator loop gain f*wu/w at 100 kHz: 1/(T*w) = (1 + Cs/Cf)/wu, a line in 1/Cf
-    omega = 2 * math.pi * 100e3
-    mid, end = feedback_pair(0.0), feedback_pair(0.5)
-    slope = (1 / (loop_end * omega) - 1 / (loop_mid * omega)) / (1 / end - 1 / mid)
-    intercept = 1 / (loop_mid * omega) - slope / mid
-    if intercept <= 0 or slope <= 0:
-        raise ngspice.SimulationError(f"the loop gains {loop_mid:.4g} and {loop_end:.4g} at 100 kHz give no unity-gain frequency")
-    unity = 1 / intercept
-    c_sum = slope * unity
-
-    # SOUT steps by -Qsvg/Cf - Qscp/C1 at each of the two sensor states
-    (series_mid, c1_mid), (series_end, c1_end) = (_series_and_c1(0.0), _series_and_c1(0.5))
+    # SOUT steps by -Qsvg/Cf - Qscp/C1 at each of the two sensor states, Cf = C1 C2/(C1 + C2 + Cscp)
+    (c1_mid, c2_mid), (c1_end, c2_end) = feedback_pair(0.0), feedback_pair(0.5)
+    series_mid = c1_mid * c2_mid / (c1_mid + c2_mid + c_scp)
+    series_end = c1_end * c2_end / (c1_end + c2_end + c_scp)
     determinant = 1 / (series_mid * c1_end) - 1 / (series_end * c1_mid)
     inject_svg = -(step_mid / c1_end - step_end / c1_mid) / determinant
     inject_scp = -(step_end / series_mid - step_mid / series_end) / determinant
-    return Blocks(temp, vdd, vos, i1, i2, a0, unity, c_sum, r_delay, leak_t1, leak_svg, leak_scp, inject_svg, inject_scp,
-                  offset, lag, eval_after_edge, pulse_width)
+    return Blocks(temp, vdd, vos, i1, i2, a0, unity, c_svg, c_scp, r_delay, t1_extra, leak_t1, leak_svg, leak_scp,
+                  inject_svg, inject_scp, offset, lag, eval_after_edge, pulse_width)
 
 
 def jobs(temp, vdd, prefix):

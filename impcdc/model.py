@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from . import logic
-from .blocks import VCM, VREFN, VREFP
+from .blocks import VCM, VREFN, VREFP, inverse_feedback
 
 CLOCK_PERIOD = 31.25e-9
 HALF_CLOCK = CLOCK_PERIOD / 2
@@ -27,10 +27,9 @@ class Sensor:
     def c2(self):
         return self.c0 * (1 - self.kx) + self.cp
 
-    @property
-    def series(self):
-        """Feedback capacitance from SOUT to SVG in T2, C1 and C2 in series with Cg at their middle."""
-        return self.c1 * self.c2 / (self.c1 + self.c2 + self.cg)
+    def series(self, c_plate=0.0):
+        """Feedback capacitance from SOUT to SVG in T2, C1 and C2 in series with Cg and the plate's own c_plate at their middle."""
+        return self.c1 * self.c2 / (self.c1 + self.c2 + self.cg + c_plate)
 
 
 @dataclass(frozen=True)
@@ -64,13 +63,13 @@ def currents(blocks, sensor, swing):
     r2 = (VCM + blocks.vos - VREFN) / blocks.i2
     gain_error = swing / (2 * blocks.a0)
     i1 = (blocks.i1 * r1 - gain_error) / (r1 + 1 / (sensor.c1 * blocks.unity))
-    i2 = (blocks.i2 * r2 + gain_error) / (r2 + 1 / (sensor.series * blocks.unity))
+    i2 = (blocks.i2 * r2 + gain_error) / (r2 + 1 / (sensor.series(blocks.c_scp) * blocks.unity))
     return i1, i2
 
 
-def integrator_lag(blocks, feedback):
-    """Delay of an integrator ramp behind its current, with the summing node's capacitance."""
-    return (1 + blocks.c_sum / feedback) / blocks.unity
+def integrator_lag(blocks, sensor):
+    """Delay of T2's ramp behind its current, 1/(F wu), with Cg and the plate's and SVG's own capacitance in F."""
+    return inverse_feedback(sensor.c1, sensor.c2, sensor.cg + blocks.c_scp, blocks.c_svg) / blocks.unity
 
 
 def autozero_level(blocks, sensor, i_fine, rng, noise):
@@ -84,7 +83,7 @@ def autozero_level(blocks, sensor, i_fine, rng, noise):
     """
     step = i_fine * blocks.pulse_width / sensor.c1
     threshold = blocks.comparator_offset
-    integrator = (1 + (blocks.c_sum + sensor.cg) / sensor.c1) / blocks.unity
+    integrator = (1 + (blocks.c_svg + blocks.c_scp + sensor.cg) / sensor.c1) / blocks.unity
     latency = blocks.r_delay + integrator + blocks.comparator_lag
     lead = math.ceil(latency / HALF_CLOCK) + 4
     start = threshold - step * (lead + rng.random())
@@ -113,14 +112,15 @@ def convert(blocks, sensor, trim_gain, trim_offset, rng, noise=Noise()):
     start = autozero_level(blocks, sensor, blocks.i2, rng, noise)
 
     # T1 into C1, then S2 opens and S4 steers R to SVG
-    drop = (i1 * t1 + blocks.leak_t1 * (t1 + GAP_CLOCKS * CLOCK_PERIOD)) / sensor.c1
-    injected = -blocks.inject_svg / sensor.series - blocks.inject_scp / sensor.c1
+    drop = (i1 * (t1 + blocks.t1_extra) + blocks.leak_t1 * (t1 + GAP_CLOCKS * CLOCK_PERIOD)) / sensor.c1
+    series = sensor.series(blocks.c_scp)
+    injected = -blocks.inject_svg / series - blocks.inject_scp / sensor.c1
     level = start - drop + injected
     level += rng.gauss(0.0, noise.integrator_lsb * noise.lsb_volts)
 
     # T2: C1 and C2 in series discharge from VREFN, behind R's delay and the integrator's lag
-    slope = (i2 - blocks.leak_svg) / sensor.series - blocks.leak_scp / sensor.c1
-    delay = blocks.r_delay + integrator_lag(blocks, sensor.series)
+    slope = (i2 - blocks.leak_svg) / series - blocks.leak_scp / sensor.c1
+    delay = blocks.r_delay + integrator_lag(blocks, sensor)
     preset = logic.preset(trim_offset)
     if slope <= 0:
         code, err = logic.result(logic.N2_MAX, trim_offset, aborted=True)

@@ -9,8 +9,8 @@ from impcdc import blocks, logic, model, ngspice, production
 NOMINAL_GAIN = 64
 CURRENT = 0.25 / 2.5e6
 
-IDEAL = blocks.Blocks(temp=27, vdd=1.8, vos=0.0, i1=CURRENT, i2=CURRENT, a0=1e12, unity=1e18, c_sum=0.0, r_delay=0.0,
-                      leak_t1=0.0, leak_svg=0.0, leak_scp=0.0, inject_svg=0.0, inject_scp=0.0, comparator_offset=0.0,
+IDEAL = blocks.Blocks(temp=27, vdd=1.8, vos=0.0, i1=CURRENT, i2=CURRENT, a0=1e12, unity=1e18, c_svg=0.0, c_scp=0.0, r_delay=0.0,
+                      t1_extra=0.0, leak_t1=0.0, leak_svg=0.0, leak_scp=0.0, inject_svg=0.0, inject_scp=0.0, comparator_offset=0.0,
                       comparator_lag=0.0, eval_after_edge=0.0, pulse_width=1e-15)
 
 
@@ -88,7 +88,7 @@ def test_offset_beyond_the_autozero_flags_err():
 
 
 def test_integrator_lag_bends_the_transfer_downward():
-    slow = dataclasses.replace(IDEAL, unity=2 * 3.14159 * 10e6, c_sum=1.5e-12)
+    slow = dataclasses.replace(IDEAL, unity=2 * 3.14159 * 10e6, c_svg=1.5e-12)
     codes = [fraction(slow, model.Sensor(kx)) for kx in (-0.5, 0.0, 0.5)]
     assert codes[0] + codes[2] - 2 * codes[1] < -0.1
 
@@ -105,8 +105,8 @@ def test_trim_on_the_ideal_model():
 
 LOGS = {
     "core": "vos = 1.0e-05\ni1 = 9.95e-08\ni2 = 9.96e-08\n",
-    "loop": "a0 = 1.0e+05\nloop_mid_100k = 60.0\nloop_end_100k = 50.0\n",
-    "resistor": "r_delay = 3.7e-08\n",
+    "loop": "a0 = 1.0e+05\nloop_mid_100k = 60.0\nloop_end_100k = 50.0\nc_scp = 2.0e-14\n",
+    "resistor": "t1_extra = 7.0e-09\nr_delay = 3.7e-08\n",
     "switches": "leak_svg = -1e-11\nleak_scp = -4.3e-10\nleak_t1 = 1e-14\n",
     "transition": "step_mid = 0.0041\nstep_end = 0.0035\n",
     "comparator": "comparator_offset = 1e-05\ncomparator_lag = 8.6e-08\neval_after_edge = 1.7e-09\npulse_width = 3.2e-09\n",
@@ -119,12 +119,34 @@ def test_parameters_from_logs():
     # the two charges give back both steps of SOUT
     for kx, step in ((0.0, 0.0041), (0.5, 0.0035)):
         sensor = model.Sensor(kx)
-        assert -parameters.inject_svg / sensor.series - parameters.inject_scp / sensor.c1 == pytest.approx(step, rel=1e-9)
-    # two loop gains at 100 kHz give wu and the summing node's capacitance
+        assert -parameters.inject_svg / sensor.series(parameters.c_scp) - parameters.inject_scp / sensor.c1 == pytest.approx(step, rel=1e-9)
+    # two loop gains at 100 kHz give wu and the summing node's capacitance, with the plate's apart
     omega = 2 * 3.141592653589793 * 100e3
+    assert parameters.c_scp == 2e-14 and parameters.t1_extra == 7e-9
     for gain, kx in ((60.0, 0.0), (50.0, 0.5)):
-        feedback = blocks.feedback_pair(kx)
-        assert parameters.unity * feedback / (feedback + parameters.c_sum) / omega == pytest.approx(gain, rel=1e-9)
+        c1, c2 = blocks.feedback_pair(kx)
+        assert parameters.unity / blocks.inverse_feedback(c1, c2, parameters.c_scp, parameters.c_svg) / omega == pytest.approx(gain, rel=1e-9)
+
+
+def nodal_feedback(c1, c2, c_plate, c_svg):
+    """F = v(SVG)/v(SOUT) of the capacitor ladder, by solving the two nodes' charge balance."""
+    import numpy
+    # (c1 + c2 + c_plate) v_scp - c2 v_svg = c1; -c2 v_scp + (c2 + c_svg) v_svg = 0, for v(SOUT) = 1
+    matrix = numpy.array([[c1 + c2 + c_plate, -c2], [-c2, c2 + c_svg]])
+    return numpy.linalg.solve(matrix, [c1, 0.0])[1]
+
+
+@pytest.mark.parametrize("c1, c2, c_plate, c_svg", [(6.2e-12, 2.2e-12, 1.02e-12, 1.6e-12), (2.2e-12, 6.2e-12, 0.02e-12, 1.6e-12),
+                                                    (4.2e-12, 4.2e-12, 0.0, 0.0), (4.2e-12, 4.2e-12, 1e-12, 3e-12)])
+def test_feedback_factor(c1, c2, c_plate, c_svg):
+    assert 1 / blocks.inverse_feedback(c1, c2, c_plate, c_svg) == pytest.approx(nodal_feedback(c1, c2, c_plate, c_svg), rel=1e-12)
+
+
+def test_common_plate_load_lengthens_the_lag():
+    slow = dataclasses.replace(IDEAL, unity=50e6, c_svg=1.6e-12, c_scp=20e-15)
+    bare, loaded = model.integrator_lag(slow, model.Sensor(-0.5)), model.integrator_lag(slow, model.Sensor(-0.5, cg=1e-12))
+    # Cg/C1 enters 1/F at 2.2 pF of C1 and 1.6 pF of SVG: 1 pF adds about (1 + 1.6/6.2) / 2.2 of 1/F per pF
+    assert loaded - bare == pytest.approx(1e-12 * (1 + 1.6 / 6.2) / 2.2e-12 / 50e6, rel=0.01)
 
 
 @pytest.mark.parametrize("deck", sorted(LOGS))
@@ -145,3 +167,13 @@ def test_loop_gains_without_a_unity_frequency_fail():
     logs = dict(LOGS, loop="a0 = 1.0e+05\nloop_mid_100k = 50.0\nloop_end_100k = 60.0\n")
     with pytest.raises(ngspice.SimulationError):
         blocks.parameters(logs, 27, 1.8)
+
+
+CORE_CHILDREN = ("cdc_ota", "cdc_rint", "cdc_refsw", "cdc_tsw", "cdc_rstsw", "cdc_steersw")
+
+
+@pytest.mark.parametrize("deck", sorted(blocks.DECKS))
+def test_model_decks_simulate_the_core_whole(deck):
+    # a child of cdc_intcore in a model deck would be its schematic, not the drawn core's extraction
+    words = {word.lower() for line in blocks.DECKS[deck].splitlines() if line[:1] in "xX" for word in line.split()}
+    assert words and not words & set(CORE_CHILDREN)

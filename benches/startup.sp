@@ -4,6 +4,8 @@ Bias start-up on supply ramps
 Vslow VDDS 0 pwl(0 0 100u {vdd} 160u {vdd})
 Vfast VDDF 0 pwl(0 0 1u {vdd} 160u {vdd})
 
+.include ../spice/cdc_ota.spice
+
 .subckt loaded VDDA
 Xbias VDDA 0 IOTA IPRE cdc_bias
 Viota IOTA IBIAS 0

@@ -23,8 +23,4 @@ XMS1 KICK VSSA VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=
 XMS2 KICK NG VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * regular vth, off with KICK near ground
 XMS3 PG KICK NG VSSA sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* wire estimates
-Cw1 PG VSSA 5f
-Cw2 NG VSSA 5f
 .ends cdc_bias

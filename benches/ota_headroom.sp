@@ -67,8 +67,9 @@ print hr_min_mv
 let idd_ota_ua = 1e6*v.xg900.vota#branch
 let idd_bias_ua = -1e6*i(vddp) - idd_ota_ua
 let iota_ua = 1e6*@m.xg900.xota.xmb.msky130_fd_pr__nfet_01v8[id]
-let hr_bias_out = 1e3*(abs(@m.xg900.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xg900.xbias.xm5.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-print idd_ota_ua idd_bias_ua iota_ua hr_bias_out
+* The extracted bias renumbers its devices, so its output device is read from its nodes.
+let vsd_bias_out_mv = 1e3*(v(vdda) - v(xg900.iota))
+print idd_ota_ua idd_bias_ua iota_ua vsd_bias_out_mv
 
 * systematic offset of the follower
 let vos_uv = 1e6*(v(outp) - v(vcm))

@@ -595,3 +595,78 @@ on the extracted core gave a bend of -0.282 LSB (``signoff sim signoff/impcdc.to
 tt``, fractional codes -121.84, 5.89 and 133.34), against -0.725 LSB in the last CI run before these
 changes. The row transfer_bend is met there. The OTA's own lag, which the three attempts of the
 section on the bend worked on, is unchanged.
+
+Bias layout
+-----------
+
+The bias is drawn by ``layout/cdc_bias.tcl`` from the kit's generators, with one finger for every
+unit. The multiplier's nmos units stand in one row inside a substrate ring: XM1 in the middle, two
+units of XM2 on each side of it and a tied dummy at each end, so that XM1 and XM2 share one
+centroid. XR1 lies under that row in the same ring, between two dummy segments of the same generator
+call whose ends are tied to VSSA. The pmos row above it is flipped, so that its gates and drains face
+the nmos row, and holds XM3 and XM4 in the middle, XM5 and XM6 outside them and a tied dummy at each
+end, inside one well ring. The gates of each row are joined in metal 1 from pad to pad and to the
+drain of the row's diode (XM1 for NG, XM4 for PG), so that each mirror gate leaves its row through
+one stub. The tracks of NG, PG, IOTA and IPRE run in metal 3 between the rows. The start-up devices
+stand at the right end: XMS3 and XMS2 beside the nmos row, and XMS1 on the source bar of the pmos
+row. KICK has a short track of its own there and a metal 4 column up to XMS1, so that it never runs
+beside NG or PG along the rows. The four ports are labelled in metal 3 at the left edge.
+
+``signoff run signoff/cdc_bias.toml`` (extracted) ends with SIGNOFF PASS:
+
+======================================  ======================================================
+Figure                                  Value
+======================================  ======================================================
+Area                                    2118.3 um2 (65.51 um by 32.21 um)
+Extracted wiring                        192.0 fF, of which 108.6 fF lie between VDDA and VSSA
+NG and PG in all                        27.9 fF and 38.6 fF, 9.4 fF of it between them
+KICK to NG and to PG                    0.91 fF and 0.31 fF
+IPRE and IOTA to PG                     4.64 fF and 1.49 fF
+LVS                                     10 devices and 4 ports
+MOS instances in the extracted netlist  16 (12 units and 4 dummies), with 3 resistor segments
+======================================  ======================================================
+
+Most of the coupling between NG and PG lies inside the units, where each drain bar runs over its
+own gate's contact bar. The schematic's wire estimates of 5 fF on NG and PG were removed.
+
+The bench figures below are given as extracted and schematic, from ``signoff run
+signoff/cdc_bias.toml`` and ``signoff sim signoff/impcdc.toml startup ota_headroom --corner C``
+with and without ``--schematic``:
+
+=======================  ==============  ==============  ==============
+Figure                   tt              ss_cold         ff_hot
+=======================  ==============  ==============  ==============
+startup_us               0, 0            0, 0            0, 0
+startup_fast_us          0.514, 0.491    0.594, 0.551    0.468, 0.451
+iota_ua                  5.164, 5.164    3.562, 3.562    7.264, 7.264
+ota_headroom, mV         210.44, 210.44  151.11, 151.11  247.40, 247.40
+=======================  ==============  ==============  ==============
+
+At tt, -40 C and 1.62 V the OTA headroom is 156.14 mV on both netlists. The start-up figure is 0 us
+because on the slow ramp the reference current is within 10% of its final value before the supply
+reaches 95% (60.9 us at tt). The extracted units have the schematic's junction areas and the wiring
+adds only capacitance, so the operating points agree exactly and only the fast ramp moves, by 0.02
+to 0.04 us. On the extracted bias the stability, preamp headroom and comparator benches at tt gave
+75.3 degrees, 202.5 mV and a trip of 4.55 mV and -4.86 mV (``signoff sim signoff/impcdc.toml
+BENCH --corner tt``). In 20 mismatch seeds at tt the OTA's offset drift was at most 25.1 uV and the
+coarse autozero needed at most 10.7 clocks (``ota_offset`` and ``autozero_reach`` with ``--samples
+20``, extracted). The extracted bias draws its mismatch in another device order, so each seed is a
+different die from the one in the sections above.
+
+These failures were met on the way:
+
+#. KLayout (m1.2) and Magic (met1.2) found metal 1 too close at XM1's diode join. The join from the
+   gate pad to the drain bar was drawn at the pad's height, 0.095 um above the top of the source
+   strip. It now starts 0.135 um below the pad's middle.
+#. Both decks found too little metal 3 (m3.6, met3.6) where the metal 2 wires from XMS1 meet the
+   metal 4 columns, because the stacked via2 and via3 leave only 0.18 um2 of it. Each stack now has
+   a metal 3 pad of 0.42 um by 0.62 um.
+#. The first whole run of the bias's configuration failed its lock check, because the lock compares
+   every locked file and the comparator's limits had no copy in the project. An unchanged copy was
+   added.
+#. Once the bias was handed over as a drawn cell, the ota_headroom bench stopped in both of its runs
+   with "no such device or model name m.xg900.xbias.xm5" (``signoff sim signoff/impcdc.toml
+   ota_headroom --corner tt``, extracted). It printed the headroom of XM5 by device name, and the
+   extraction renumbers devices. It now prints XM5's source-drain voltage from its nodes
+   (``vsd_bias_out_mv``, 1193 mV at tt), which no row uses. The start-up bench reads KICK by name and
+   needs no change, because the extracted bias is flat and keeps the schematic's net names.

@@ -12,7 +12,8 @@ Every analog block is a SPICE schematic on the kit's devices, written by hand ex
 cdc_rint is typed out by scripts/rint_netlist.py, and cdc_clkdbl was typed out by a scratch script
 while its delays were tuned and then edited by hand. The integrator core cdc_intcore (OTA, R and S1
 to S4) is drawn by layout/cdc_intcore.tcl in Magic from the kit's device generators, and every
-converter bench that holds the core simulates its extracted netlist. The control logic is
+converter bench that holds the core simulates its extracted netlist. The bias cdc_bias is drawn the
+same way by layout/cdc_bias.tcl, and every converter bench simulates its extracted netlist too. The control logic is
 synthesisable SystemVerilog, run inside ngspice by co-simulation.
 
 ## Block diagram
@@ -109,7 +110,9 @@ from the model on block simulations of that run.
 
 The drawn core measures 52,735 um2 with 1,914 fF of extracted wiring, passes DRC in KLayout and
 Magic and LVS with 96 devices and 14 ports (`signoff run signoff/cdc_intcore.toml`). Its picture is
-doc/cdc_intcore_layout.png.
+doc/cdc_intcore_layout.png. The drawn bias measures 2,118 um2 with 192 fF of extracted wiring, passes
+DRC in KLayout and Magic and LVS with 10 devices and 4 ports, and starts within the 5 us of its row at
+every corner (`signoff run signoff/cdc_bias.toml`).
 
 The control logic is placed and routed by the kit's OpenROAD flow (`make flow`, configuration and SDC
 in flow/cdc_ctrl), which repairs timing at a slow corner (ss, -40 C, 1.60 V) and a fast one (ff, -40 C,
@@ -139,7 +142,7 @@ results are recorded in doc/:
 |---|---|---|
 | `make trim` | the production trim on transistors at typical | doc/trim_typical.txt |
 | `make crossings` | each block's shortest bench and a trimmed conversion at Kx = -0.5 and +0.5 at the four crossings of benches/crossings.toml, on the schematic | doc/crossings.txt |
-| `make layout` | the core's layout, into build/layout | |
+| `make layout` | the core's and the bias's layouts, into build/layout | |
 | `make flow` | the OpenROAD flow of the control logic, into build/flow | |
 | `make layout-png` | the layout picture | doc/cdc_intcore_layout.png |
 | `make model` | the model bench at typical | |
@@ -167,12 +170,12 @@ time limit of its own, and each converting bench allows 150 to 180 minutes.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file: leaf cells, the parents cdc_intcore, cdc_comp and cdc_afe, and cdc_logic, the bench-side co-simulation of the logic |
-| layout/ | the Magic script that draws cdc_intcore |
+| layout/ | the Magic scripts that draw cdc_intcore and cdc_bias, and the procedures they share |
 | rtl/ | cdc_ctrl.sv and its co-simulation wrapper |
 | flow/ | the OpenROAD flow's configuration, SDC and post-CTS step for cdc_ctrl |
 | benches/ | ngspice decks and the Python command benches; `signoff run` runs those that a row uses, and the design benches with no row (comparator, OTA and preamp noise, bend, ramp_lag, rint) run by hand with `signoff sim`; crossings.toml adds the crossing corners |
 | impcdc/ | Python: the converter model (model.py) and the block runs that give its parameters (blocks.py), the logic's counting rules, the production trim, transistor conversions, the noise estimate |
-| signoff/ | the converter's configuration (kind models), the drawn core's (kind analog), the locked limits, and the open items |
+| signoff/ | the converter's configuration (kind models), the drawn core's and the drawn bias's (kind analog), the locked limits, and the open items |
 | tests/ | Python tests, Icarus testbenches, the logic cases that both run (cases/), planted faults |
 | scripts/ | synthesis, logic power, the crossings runner and the layout picture |
 | doc/ | design review, design notes, recorded runs, the layout picture |

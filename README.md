@@ -13,8 +13,8 @@ cdc_rint is typed out by scripts/rint_netlist.py, and cdc_clkdbl was typed out b
 while its delays were tuned and then edited by hand. The integrator core cdc_intcore (OTA, R and S1
 to S4) is drawn by layout/cdc_intcore.tcl in Magic from the kit's device generators, and every
 converter bench that holds the core simulates its extracted netlist. The bias cdc_bias is drawn the
-same way by layout/cdc_bias.tcl, and every converter bench simulates its extracted netlist too. The control logic is
-synthesisable SystemVerilog, run inside ngspice by co-simulation.
+same way by layout/cdc_bias.tcl, and every converter bench simulates its extracted netlist too. The
+control logic is synthesisable SystemVerilog, run inside ngspice by co-simulation.
 
 ## Block diagram
 

@@ -6,6 +6,8 @@ import subprocess
 import sys
 from dataclasses import dataclass
 
+import numpy
+
 from . import ngspice
 
 VCM = 0.9
@@ -142,10 +144,11 @@ meas ac c_scp find plate at=100k
 """
 
 # The core with SVG, SCP and SOUT held, its controls from the drivers of cdc_afe. In T1 (S2 closed,
-# R into SCP) S1 takes VREFP for 1 us: the charge into SCP over the settled current, less the 1 us,
+# R into SCP) S1 takes VREFP for 0.3 us: the charge into SCP over the settled current, less the 0.3 us,
 # is how much longer T1's charge lasts than T1. In T2 (S2 open, R into SVG) S1 takes VREFN: R's delay
 # is the area between the settled current and its rise, divided by the settled current, from the
-# middle of the select's edge.
+# middle of the select's edge. This deck and the transition deck run at 0.1 ns steps and a reltol of
+# 1e-4, because the switches' charge came out up to twice too large at ngspice's defaults.
 RESISTOR_CASE = """.subckt rcase vdda sel s2 s4 svg scp
 xbias vdda 0 iota ipre cdc_bias
 xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -163,7 +166,7 @@ RESISTOR = "vdd vdda 0 {vdd}\n" + RESISTOR_CASE.replace("{selectors}", "selected
 vs4scp s4lo 0 0
 vs4svg s4hi 0 {vdd}
 vs2off s2lo 0 0
-vselp selp 0 pwl(0 0 100n 0 100.5n {vdd} 1.1u {vdd} 1.1005u 0)
+vselp selp 0 pwl(0 0 100n 0 100.5n {vdd} 400n {vdd} 400.5n 0)
 vseln seln 0 pwl(0 0 100n 0 100.5n {vdd})
 vsvgp svgp 0 0.9
 vscpp scpp 0 0.9
@@ -171,15 +174,16 @@ vsvgn svgn 0 0.9
 vscpn scpn 0 0.9
 xt1 vdda selp s2hi s4lo svgp scpp pcase
 xt2 vdda seln s2lo s4hi svgn scpn ncase
+.options reltol=1e-4
 
 .control
-tran 0.1n 2u 0 1n
-meas tran t1_settled find i(vscpp) at=1.09u
-meas tran t1_charge integ i(vscpp) from=100n to=2u
-let t1_extra = t1_charge/t1_settled - 1u
-meas tran t2_settled find i(vsvgn) at=2u
-meas tran t2_charge integ i(vsvgn) from=100.25n to=2u
-let r_delay = (2u - 100.25n) - t2_charge/t2_settled
+tran 0.1n 0.8u 0 0.1n
+meas tran t1_settled find i(vscpp) at=390n
+meas tran t1_charge integ i(vscpp) from=100n to=0.8u
+let t1_extra = t1_charge/t1_settled - 300n
+meas tran t2_settled find i(vsvgn) at=0.8u
+meas tran t2_charge integ i(vsvgn) from=100.25n to=0.8u
+let r_delay = (0.8u - 100.25n) - t2_charge/t2_settled
 print t1_extra r_delay
 .endc
 """
@@ -221,9 +225,9 @@ xbias vdda 0 iota ipre cdc_bias
 xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """ + REFERENCES + """vselp selp 0 0
 vseln seln 0 0
-vs2 s2 0 pwl(0 {vdd} 1u {vdd} 1.0005u 0)
-vs3 s3 0 pwl(0 {vdd} 0.3u {vdd} 0.3005u 0)
-vs4 s4 0 pwl(0 0 1.03125u 0 1.03175u {vdd})
+vs2 s2 0 pwl(0 {vdd} 300n {vdd} 300.5n 0)
+vs3 s3 0 pwl(0 {vdd} 100n {vdd} 100.5n 0)
+vs4 s4 0 pwl(0 0 331.25n 0 331.75n {vdd})
 xd2 s2 0 0 vdda vdda s2on sky130_fd_sc_hd__buf_2
 xd3 s3 0 0 vdda vdda s3on sky130_fd_sc_hd__buf_2
 xd4 s4 0 0 vdda vdda s4svg sky130_fd_sc_hd__buf_2
@@ -237,15 +241,16 @@ cpadsvg svg 0 1p
 
 TRANSITION = "vdd vdda 0 {vdd}\n" + TRANSITION_CASE + """xmid vdda mid_sout mid_vcm stepcase kx=0
 xend vdda end_sout end_vcm stepcase kx=0.5
+.options reltol=1e-4
 
 .control
-tran 1n 1.8u 0 1n
+tran 0.1n 1.1u 0 0.1n
 let e_mid = v(mid_sout) - v(mid_vcm)
 let e_end = v(end_sout) - v(end_vcm)
-meas tran mid_before find e_mid at=0.99u
-meas tran mid_after find e_mid at=1.8u
-meas tran end_before find e_end at=0.99u
-meas tran end_after find e_end at=1.8u
+meas tran mid_before find e_mid at=290n
+meas tran mid_after find e_mid at=1.1u
+meas tran end_before find e_end at=290n
+meas tran end_after find e_end at=1.1u
 let step_mid = mid_after - mid_before
 let step_end = end_after - end_before
 print step_mid step_end
@@ -292,7 +297,100 @@ print eval_after_edge pulse_width
 """
 
 DECKS = {"core": CORE, "loop": LOOP, "resistor": RESISTOR, "switches": SWITCHES, "transition": TRANSITION, "comparator": COMPARATOR}
-PARENTS = ("spice/cdc_intcore.spice", "spice/cdc_comp.spice")
+PARENTS = ("spice/cdc_intcore.spice", "spice/cdc_comp.spice", "spice/cdc_afe.spice")
+
+CLOCK_PERIOD = 31.25e-9
+# logic pins change this long after a rising clock edge, as the co-simulated logic's bridges do
+PIN_DELAY = 0.3e-9
+FIRST_EDGE = 50.25e-9
+AUTOZERO_C1 = 4.2e-12
+AUTOZERO_BELOW = 1.0e-3
+AUTOZERO_RUN = 0.6e-6
+
+# The front end as in the fine autozero, with the logic's pins driven from the bench. After the
+# reset, S1 takes a reference just long enough to leave SOUT 1 mV below the comparator's threshold,
+# R settles for eight clocks, and FINE and DBLEN rise: each 64 MHz pulse then evaluates the comparator
+# and puts VREFN on R for its width. FINE stays high, and the waveform gives the staircase's step and
+# how long after SOUT crosses the threshold the first evaluation reads high. The latch resolves in
+# the 3 ns pulse only at 0.1 ns steps.
+AUTOZERO = """vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vdd}}
+""" + REFERENCES + """vclk clks 0 pulse(0 {{vdd}} 50n 0.5n 0.5n 15.125n 31.25n)
+rclk clks clk 50
+cpclk clk 0 1p
+vrefp refp 0 {refp}
+vrefn refn 0 {refn}
+vfine fine 0 pwl(0 0 {fine:.6g} 0 {fine_edge:.6g} {{vdd}})
+vdblen dblen 0 pwl(0 0 {fine:.6g} 0 {fine_edge:.6g} {{vdd}})
+vs2 s2on 0 {{vdd}}
+vs3 s3on 0 pwl(0 {{vdd}} {start:.6g} {{vdd}} {start_edge:.6g} 0)
+vs4 s4svg 0 0
+c1 scp sout {c1:.6g}
+c2 svg scp {c1:.6g}
+cpsvg svg 0 1p
+cpsout sout 0 1p
+xafe vdda 0 vddd 0 vcm vrefp vrefn svg scp sout clk refp refn fine s2on s3on s4svg dblen cmp cdc_afe
+xcmpload cmp 0 0 vddd vddd cmpin sky130_fd_sc_hd__buf_1
+.ic v(s2on)={{vdd}} v(s3on)={{vdd}}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1n {stop:.6g} 0 0.1n
+wrdata autozero.dat v(sout) v(vcm) v(cmp) v(xafe.pulse)
+.endc
+"""
+
+
+def _pwl_pulse(start, width):
+    return f"pwl(0 0 {start:.6g} 0 {start + 0.5e-9:.6g} {{vdd}} {start + width:.6g} {{vdd}} {start + width + 0.5e-9:.6g} 0)"
+
+
+def autozero_deck(vos, threshold, i1, i2):
+    """The deck text for one condition, from the OTA's offset, the comparator's threshold and the currents."""
+    start = FIRST_EDGE + 3 * CLOCK_PERIOD + PIN_DELAY
+    target = threshold - AUTOZERO_BELOW
+    change = target - vos
+    # a pulse shorter than S1's make delay would give no charge, so a small change goes further down
+    if abs(change) < 0.25e-3:
+        change -= 0.5e-3
+    width = abs(change) * AUTOZERO_C1 / (i1 if change < 0 else i2)
+    pulse = _pwl_pulse(start + CLOCK_PERIOD, width)
+    settled = start + CLOCK_PERIOD + width + 8 * CLOCK_PERIOD
+    fine = FIRST_EDGE + math.ceil((settled - FIRST_EDGE) / CLOCK_PERIOD) * CLOCK_PERIOD + PIN_DELAY
+    return AUTOZERO.format(refp=pulse if change < 0 else "0", refn=pulse if change > 0 else "0", fine=fine, fine_edge=fine + 0.5e-9,
+                           start=start, start_edge=start + 0.5e-9, c1=AUTOZERO_C1, stop=fine + AUTOZERO_RUN), fine
+
+
+def autozero_reading(path, fine, threshold, i2):
+    """Comparator latency on the fine staircase and the charge time of one pulse, from the deck's waveform.
+
+    The first evaluation that reads high follows the staircase's crossing of the threshold by between
+    the latency and the latency plus a half clock, so half a half clock is taken off.
+    """
+    try:
+        table = numpy.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise ngspice.SimulationError(f"{path}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != 5 or len(table) < 100:
+        raise ngspice.SimulationError(f"{path}: the waveform file is short or garbled")
+    time, level, cmp, pulse = table[:, 0], table[:, 1] - table[:, 2], table[:, 3], table[:, 4]
+    half = cmp.max() / 2
+    rising = numpy.nonzero((pulse[:-1] <= half) & (pulse[1:] > half))[0]
+    pulses = [time[index] for index in rising if time[index] > fine]
+    decisions = [numpy.interp(when + 5e-9, time, cmp) > half for when in pulses]
+    if True not in decisions:
+        raise ngspice.SimulationError(f"{path}: the comparator never read high in the fine autozero")
+    first = pulses[decisions.index(True)]
+    window = (time > fine + 150e-9) & (time < first)
+    if decisions.index(True) < 10 or window.sum() < 10:
+        raise ngspice.SimulationError(f"{path}: the comparator read high after {decisions.index(True)} pulses, too few for the staircase")
+    slope, intercept = numpy.polyfit(time[window], level[window], 1)
+    if slope <= 0:
+        raise ngspice.SimulationError(f"{path}: the fine autozero's staircase does not rise")
+    crossing = (threshold - intercept) / slope
+    step = slope * CLOCK_PERIOD / 2
+    return first - crossing - CLOCK_PERIOD / 4, step * AUTOZERO_C1 / i2
 
 
 
@@ -317,7 +415,8 @@ class Blocks:
     comparator_offset: float   # preamp's offset at the threshold, SOUT - VCM (V)
     comparator_lag: float      # preamp and input filter lag (s)
     eval_after_edge: float     # latch evaluation after each clock edge (s)
-    pulse_width: float         # 64 MHz pulse width, the fine autozero's on-time (s)
+    fine_latency: float        # from SOUT's crossing of the threshold on the fine staircase to the evaluation that reads high (s)
+    fine_on_time: float        # charge of one fine autozero pulse over the T2 current (s)
 
 
 def feedback_pair(kx, cp=0.2e-12, c0=4e-12):
@@ -360,15 +459,15 @@ def summing_node(loop_mid, loop_end, c_scp, omega):
     return loop_mid * omega * inverse_feedback(*mid, c_scp, c_svg), c_svg
 
 
-def parameters(logs, temp, vdd):
-    """Blocks from the logs of the six decks at one condition."""
+def parameters(logs, temp, vdd, autozero):
+    """Blocks from the logs of the six decks and the autozero deck's reading at one condition."""
     vos, i1, i2 = _needed(ngspice.values(logs["core"]), ["vos", "i1", "i2"], "core")
     a0, loop_mid, loop_end, c_scp = _needed(ngspice.values(logs["loop"]), ["a0", "loop_mid_100k", "loop_end_100k", "c_scp"], "loop")
     t1_extra, r_delay = _needed(ngspice.values(logs["resistor"]), ["t1_extra", "r_delay"], "resistor")
     leak_svg, leak_scp, leak_t1 = _needed(ngspice.values(logs["switches"]), ["leak_svg", "leak_scp", "leak_t1"], "switches")
     step_mid, step_end = _needed(ngspice.values(logs["transition"]), ["step_mid", "step_end"], "transition")
-    offset, lag, eval_after_edge, pulse_width = _needed(ngspice.values(logs["comparator"]),
-                                                        ["comparator_offset", "comparator_lag", "eval_after_edge", "pulse_width"], "comparator")
+    offset, lag, eval_after_edge = _needed(ngspice.values(logs["comparator"]), ["comparator_offset", "comparator_lag", "eval_after_edge"], "comparator")
+    fine_latency, fine_on_time = autozero
     unity, c_svg = summing_node(loop_mid, loop_end, c_scp, 2 * math.pi * 100e3)
 
     # SOUT steps by -Qsvg/Cf - Qscp/C1 at each of the two sensor states, Cf = C1 C2/(C1 + C2 + Cscp)
@@ -379,7 +478,7 @@ def parameters(logs, temp, vdd):
     inject_svg = -(step_mid / c1_end - step_end / c1_mid) / determinant
     inject_scp = -(step_end / series_mid - step_mid / series_end) / determinant
     return Blocks(temp, vdd, vos, i1, i2, a0, unity, c_svg, c_scp, r_delay, t1_extra, leak_t1, leak_svg, leak_scp,
-                  inject_svg, inject_scp, offset, lag, eval_after_edge, pulse_width)
+                  inject_svg, inject_scp, offset, lag, eval_after_edge, fine_latency, fine_on_time)
 
 
 def jobs(temp, vdd, prefix):
@@ -387,17 +486,31 @@ def jobs(temp, vdd, prefix):
 
 
 def simulate(conditions, prefix="blocks"):
-    """Blocks at each (temp, vdd), all decks of all conditions side by side."""
+    """Blocks at each (temp, vdd): the six decks of every condition, then the autozero deck of each,
+    which starts from the OTA's offset and the comparator's threshold that the first decks give."""
     work = []
     for index, (temp, vdd) in enumerate(conditions):
         work += jobs(temp, vdd, f"{prefix}{index}")
     logs = ngspice.run_all(work)
+    mine = [{name.rsplit("_", 1)[1]: log for (name, _), log in zip(work, logs) if name.startswith(f"{prefix}{index}_")}
+            for index in range(len(conditions))]
+
+    starts, autozero = [], []
+    for index, (temp, vdd) in enumerate(conditions):
+        vos, i1, i2 = _needed(ngspice.values(mine[index]["core"]), ["vos", "i1", "i2"], "core")
+        (threshold,) = _needed(ngspice.values(mine[index]["comparator"]), ["comparator_offset"], "comparator")
+        text, fine = autozero_deck(vos, threshold, i1, i2)
+        starts.append((fine, threshold, i2))
+        autozero.append((f"{prefix}{index}_autozero", ngspice.deck("impcdc model block autozero", text, PARENTS, temp, vdd)))
+    ngspice.run_all(autozero)
+
     found = []
     for index, (temp, vdd) in enumerate(conditions):
         temp = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
         vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
-        mine = {name.rsplit("_", 1)[1]: log for (name, _), log in zip(work, logs) if name.startswith(f"{prefix}{index}_")}
-        found.append(parameters(mine, temp, vdd))
+        name = autozero[index][0]
+        reading = autozero_reading(ngspice.work_folder() / name / "autozero.dat", *starts[index])
+        found.append(parameters(mine[index], temp, vdd, reading))
     return found
 
 

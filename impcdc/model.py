@@ -75,20 +75,20 @@ def integrator_lag(blocks, sensor):
 def autozero_level(blocks, sensor, i_fine, rng, noise):
     """SOUT - VCM at the end of the fine autozero.
 
-    Each 64 MHz pulse puts VREFN on R for its width, and R's delay smooths the steps into a ramp.
-    SOUT follows the charge through the integrator's lag with C1 as feedback (S2 is closed, so Cg
-    hangs on the summing node), and the comparator sees SOUT through its own lag. The first
-    evaluation that reads high ends the phase, and FINE drops two half clocks later, so two more
-    pulses land.
+    Each 64 MHz pulse puts VREFN on R for its charge time, and R's delay smooths the steps into a
+    ramp. SOUT follows the charge through the integrator's lag with C1 as feedback (S2 is closed, so
+    Cg hangs on the summing node), and evaluation k reads high once SOUT crossed the threshold the
+    comparator's staircase latency before it. The first evaluation that reads high ends the phase,
+    and FINE drops two half clocks later, so two more pulses land.
     """
-    step = i_fine * blocks.pulse_width / sensor.c1
+    step = i_fine * blocks.fine_on_time / sensor.c1
     threshold = blocks.comparator_offset
     integrator = (1 + (blocks.c_svg + blocks.c_scp + sensor.cg) / sensor.c1) / blocks.unity
-    latency = blocks.r_delay + integrator + blocks.comparator_lag
+    latency = blocks.r_delay + integrator + blocks.fine_latency
     lead = math.ceil(latency / HALF_CLOCK) + 4
     start = threshold - step * (lead + rng.random())
     for k in range(lead + 64):
-        seen = start + step * max(0.0, k * HALF_CLOCK + blocks.eval_after_edge - latency) / HALF_CLOCK
+        seen = start + step * max(0.0, k * HALF_CLOCK - latency) / HALF_CLOCK
         if seen + rng.gauss(0.0, noise.comparator_lsb * noise.lsb_volts) >= threshold:
             return start + step * (k + 2)
     raise ValueError("the fine autozero never reached the comparator's threshold")

@@ -11,7 +11,7 @@ CURRENT = 0.25 / 2.5e6
 
 IDEAL = blocks.Blocks(temp=27, vdd=1.8, vos=0.0, i1=CURRENT, i2=CURRENT, a0=1e12, unity=1e18, c_svg=0.0, c_scp=0.0, r_delay=0.0,
                       t1_extra=0.0, leak_t1=0.0, leak_svg=0.0, leak_scp=0.0, inject_svg=0.0, inject_scp=0.0, comparator_offset=0.0,
-                      comparator_lag=0.0, eval_after_edge=0.0, pulse_width=1e-15)
+                      comparator_lag=0.0, eval_after_edge=0.0, fine_latency=0.0, fine_on_time=1e-15)
 
 
 def fraction(parameters, sensor, trim_gain=NOMINAL_GAIN, trim_offset=0):
@@ -109,12 +109,15 @@ LOGS = {
     "resistor": "t1_extra = 7.0e-09\nr_delay = 3.7e-08\n",
     "switches": "leak_svg = -1e-11\nleak_scp = -4.3e-10\nleak_t1 = 1e-14\n",
     "transition": "step_mid = 0.0041\nstep_end = 0.0035\n",
-    "comparator": "comparator_offset = 1e-05\ncomparator_lag = 8.6e-08\neval_after_edge = 1.7e-09\npulse_width = 3.2e-09\n",
+    "comparator": "comparator_offset = 1e-05\ncomparator_lag = 8.6e-08\neval_after_edge = 1.7e-09\n",
 }
 
 
+AUTOZERO = (7.5e-8, 3.3e-9)
+
+
 def test_parameters_from_logs():
-    parameters = blocks.parameters(LOGS, 27, 1.8)
+    parameters = blocks.parameters(LOGS, 27, 1.8, AUTOZERO)
     assert parameters.vos == 1e-5 and parameters.r_delay == 3.7e-8
     # the two charges give back both steps of SOUT
     for kx, step in ((0.0, 0.0041), (0.5, 0.0035)):
@@ -154,19 +157,19 @@ def test_missing_parameter_fails(deck):
     logs = dict(LOGS)
     logs[deck] = "\n".join(logs[deck].splitlines()[1:])
     with pytest.raises(ngspice.SimulationError):
-        blocks.parameters(logs, 27, 1.8)
+        blocks.parameters(logs, 27, 1.8, AUTOZERO)
 
 
 def test_garbled_parameter_fails():
     logs = dict(LOGS, core="vos = 1.0e-05\ni1 = nan\ni2 = 9.96e-08\n")
     with pytest.raises(ngspice.SimulationError):
-        blocks.parameters(logs, 27, 1.8)
+        blocks.parameters(logs, 27, 1.8, AUTOZERO)
 
 
 def test_loop_gains_without_a_unity_frequency_fail():
     logs = dict(LOGS, loop="a0 = 1.0e+05\nloop_mid_100k = 50.0\nloop_end_100k = 60.0\n")
     with pytest.raises(ngspice.SimulationError):
-        blocks.parameters(logs, 27, 1.8)
+        blocks.parameters(logs, 27, 1.8, AUTOZERO)
 
 
 CORE_CHILDREN = ("cdc_ota", "cdc_rint", "cdc_refsw", "cdc_tsw", "cdc_rstsw", "cdc_steersw")
@@ -177,3 +180,51 @@ def test_model_decks_simulate_the_core_whole(deck):
     # a child of cdc_intcore in a model deck would be its schematic, not the drawn core's extraction
     words = {word.lower() for line in blocks.DECKS[deck].splitlines() if line[:1] in "xX" for word in line.split()}
     assert words and not words & set(CORE_CHILDREN)
+
+
+def staircase(path, latency, slope=4e3, fine=100e-9, threshold=0.0):
+    """A fine autozero's waveform: SOUT - VCM rising at slope from 1 mV below the threshold, pulses on
+    both clock edges, and CMP high from the first pulse that follows the crossing by latency."""
+    import numpy
+    time = numpy.arange(0.0, 1e-6, 0.1e-9)
+    level = threshold - 1e-3 + slope * numpy.clip(time - fine, 0.0, None)
+    crossing = fine + 1e-3 / slope
+    pulses = fine + 1.7e-9 + 15.625e-9 * numpy.arange(60)
+    pulse = numpy.zeros_like(time)
+    for start in pulses:
+        pulse[(time >= start) & (time < start + 3e-9)] = 1.8
+    first = pulses[pulses >= crossing + latency][0]
+    cmp = numpy.where(time >= first + 2e-9, 1.8, 0.0)
+    rows = numpy.column_stack([time, 0.9 + level, numpy.full_like(time, 0.9), cmp, pulse])
+    numpy.savetxt(path, rows, header="time v(sout) v(vcm) v(cmp) v(xafe.pulse)", comments="")
+    return first - crossing
+
+
+@pytest.mark.parametrize("latency, slope", [(80e-9, 4e3), (40e-9, 4e3), (80e-9, 2e3)])
+def test_autozero_reading(tmp_path, latency, slope):
+    path = tmp_path / "autozero.dat"
+    lead = staircase(path, latency, slope)
+    found, on_time = blocks.autozero_reading(path, 100e-9, 0.0, CURRENT)
+    assert found == pytest.approx(lead - 15.625e-9 / 2, abs=0.2e-9)
+    assert latency <= found + 15.625e-9 / 2 < latency + 15.625e-9
+    assert on_time == pytest.approx(slope * 15.625e-9 * blocks.AUTOZERO_C1 / CURRENT, rel=1e-3)
+
+
+def test_autozero_reading_missing_or_garbled(tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        blocks.autozero_reading(tmp_path / "absent.dat", 100e-9, 0.0, CURRENT)
+    garbled = tmp_path / "garbled.dat"
+    garbled.write_text("time v(sout)\n0 0.9 0.9\nnot a number\n")
+    with pytest.raises(ngspice.SimulationError):
+        blocks.autozero_reading(garbled, 100e-9, 0.0, CURRENT)
+
+
+def test_autozero_reading_without_a_decision(tmp_path):
+    path = tmp_path / "autozero.dat"
+    staircase(path, 80e-9)
+    import numpy
+    table = numpy.loadtxt(path, skiprows=1)
+    table[:, 3] = 0.0
+    numpy.savetxt(path, table, header="time v(sout) v(vcm) v(cmp) v(xafe.pulse)", comments="")
+    with pytest.raises(ngspice.SimulationError, match="never read high"):
+        blocks.autozero_reading(path, 100e-9, 0.0, CURRENT)

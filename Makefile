@@ -31,8 +31,9 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/cdc_intcore.gds
 
-build/layout/cdc_intcore.gds: layout/cdc_intcore.tcl
+build/layout/cdc_intcore.gds: layout/cdc_intcore.tcl layout/devices.tcl
 	@mkdir -p build
+	@rm -f $@
 	$(MAGIC) layout/cdc_intcore.tcl < /dev/null > build/layout.log 2>&1
 	@test -s $@ || { tail -5 build/layout.log; exit 1; }
 

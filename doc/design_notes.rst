@@ -595,3 +595,96 @@ on the extracted core gave a bend of -0.282 LSB (``signoff sim signoff/impcdc.to
 tt``, fractional codes -121.84, 5.89 and 133.34), against -0.725 LSB in the last CI run before these
 changes. The row transfer_bend is met there. The OTA's own lag, which the three attempts of the
 section on the bend worked on, is unchanged.
+
+Hand-placed core layout
+-----------------------
+
+The core is now drawn by a short script that names where each device and matched group goes and
+draws each route from those coordinates, with the shared procedures of layout/devices.tcl. The
+sinks lie along the bottom with XM7 under the Miller capacitor, and XM6 sits over the capacitor at
+the left end of the mirror's row, so that the compensation stays beside the second stage. The input
+pair and the mirror are each laid ABBA between dummies, with the pair's row under the mirror's and
+the cascodes in a ring of their own between them. R and its end dummies lie on their own tap ring
+along the top, mirrored so that both ends face S2 to S4 at the right. S1 sits beside the pair,
+inside its own rings and away from R. Every port is labelled in m3 at the right edge.
+
+S2 to S4 form one row whose gates face a channel of controls below it, while both switched ends of
+every gate rise to the plate nets above it, the drain carried in m2 across its own device. R's
+summing end reaches that channel straight from R, and SVG, VCM and SOUT rise from the OTA's channel
+beside the cascodes. No control runs beside a plate net. In S1 a source that is not a supply is
+carried across its device in the same way, so that the logic of S1 needs only one channel, whose
+tracks are ordered so that no two pins of a column collide.
+
+The schematic now shows the units that are drawn, with each device's total W and L unchanged. The
+sinks are units of w=40 l=8 (XMB one, XMT six, XM7 eleven, XM8 one of w=20), the input pair two
+fingers of w=30 a side, the cascodes two of w=20, the mirror two of w=36 and XM6 two of w=24.
+
+=================================== ================ ================
+Figure                              First layout     This layout
+=================================== ================ ================
+MOS instances, extracted            168              99
+Wiring, extracted                   1,907 fF         1,719 fF
+Area                                52,897 um2       29,152 um2
+core_phase_margin, worst, extracted 70.8 deg         71.0 deg
+=================================== ================ ================
+
+The instances were counted in the netlist of ``signoff extract signoff/cdc_intcore.toml``, and the
+other figures come from ``signoff run signoff/cdc_intcore.toml``, for the first layout on a copy of
+its own commit. This layout passes DRC, LVS, extraction, the phase margin row and the planted LVS
+fault there. Its phase margin is at least 75.5, 71.0 and 74.6 degrees at tt, ss_cold and ff_hot
+(``signoff sim signoff/cdc_intcore.toml stability --corner C``, extracted). On a copy with the
+planted fault that bypasses the Miller resistor, the same bench at tt gives 25.5 degrees. The demo conversion at tt gives code 51,
+fractional code 56.849, 14.056 us and ERR low (``signoff sim signoff/impcdc.toml demo --corner tt
+--samples 0``, extracted core).
+
+The coupling capacitors between the switch controls and the plate nets, in fF, read from the
+netlist of ``signoff extract signoff/cdc_intcore.toml`` on both layouts, are below. No control of
+S1 couples to any of these nets.
+
+========== ============= ============= ============= ============= ============= =============
+Control    rsum, first   rsum, now     SVG, first    SVG, now      SCP, first    SCP, now
+========== ============= ============= ============= ============= ============= =============
+S2ON       0.144         0.000         0.251         0.132         0.081         0.064
+s2_enb     0.156         0.000         0.354         0.220         0.148         0.126
+S3ON       0.106         0.006         0.143         0.106         0.113         0.067
+s3_enb     0.120         0.038         0.152         0.090         0.233         0.150
+S4SVG      2.059         0.618         1.067         0.514         0.163         0.132
+s4_tscp    2.382         0.466         0.260         0.160         0.119         0.116
+========== ============= ============= ============= ============= ============= =============
+
+These failures were met on the way.
+
+Straps to the wrong ring edge
+  S1's p row has cells of 2 um beside a gate of 13 um, and a strap that went to the nearer edge of
+  the ring ran from the short cells' sources down across their gates, which shorted VDDA to the
+  controls (LVS). Each row now names the side of its supply.
+
+Cuts lost at half-grid centres
+  XM6's drain stayed open (LVS) although its stub reached the SOUT track. The drain's centre lay at
+  4.2075 um, the via's edges rounded apart to a cut below 0.28 um, and Magic wrote no cut. Every
+  via centre is now put on the 5 nm grid before the via is drawn.
+
+Tall units far from a tap
+  With units of 40, 30 and 36 um, Magic's rules flagged source and drain strips more than 15 um
+  from any tap (LU.2, LU.3). The sinks are now drawn in cells of at most three units with tap
+  strips between them, and the pair's and the mirror's units have a tap strip between each two.
+  The strips widened the core from 172 to 185 um.
+
+Narrow spacing at wide straps
+  Straps from the sources of short cells (XM6, XM9, XM10) up to a ring that is set by the mirror's
+  height made m1 wider than 3 um, which needs 0.28 um of space (m1.3). Straps are now at most 2 um
+  wide. RF had been placed 0.4 um from the sinks' ring, under the 0.48 um of poly.9, and is now
+  0.6 um from it.
+
+Plate nets beside spare gate pads
+  In the first order of S2 to S4, the couplings from s4_tscp to SVG and SCP, and from S2ON and
+  s2_enb to SCP, were above those of the first layout (0.415, 0.207, 0.119 and 0.209 fF). The
+  drains of S4 lay beside their gate bars, so rsum, whose couplings had the most room, now takes
+  the drain of each of S4's gates. Every source on a plate net faces the spare gate pad of its left
+  neighbour, so the order of the row was chosen for the neighbour's control, and each source on SCP
+  gets 1.2 um more space.
+
+A stale GDS after a script error
+  Magic exits 0 after a script error, and the script now writes the GDS beside the folder that it
+  empties, so a failed run left the previous GDS in place and the make target passed. The layout
+  rule now removes the GDS before it runs Magic.

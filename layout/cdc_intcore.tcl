@@ -1,843 +1,447 @@
-# integrator core from the kit's device generators, placed in rows and wired through channels between them
-# (make layout, from the project root, into build/layout)
+# integrator core, hand-placed (make layout, from the project root, into build/layout)
 
-# device sizes: w and l in um per finger or unit, nf fingers (units in the matched groups)
-array set size {
-    ota.XMB   {nfet  10   8    4}
-    ota.XMT   {nfet  10   8    24}
-    ota.XM7   {nfet  10   8    44}
-    ota.XM8   {nfet  10   8    2}
-    ota.XM1   {nlvt  15   3    4}
-    ota.XM2   {nlvt  15   3    4}
-    ota.XMC1  {nlvt  10   1    4}
-    ota.XMC2  {nlvt  10   1    4}
-    ota.XM9   {plvt  4    4    1}
-    ota.XM10  {plvt  4    4    1}
-    ota.XM11  {nlvt  1    6    1}
-    ota.XM3   {plvt  18   12   4}
-    ota.XM4   {plvt  18   12   4}
-    ota.XM6   {plvt  12   2    4}
-    ota.XRF   {res   1    75   1}
-    ota.XRZ   {res   1    30   1}
-    ota.XCC   {mim   30   30   2}
-    r.XR      {res   0.35 125  20}
-    s1.XMD1N  {nfet  0.42 0.15 1}
-    s1.XMD1P  {pfet  0.84 0.15 1}
-    s1.XMD2N  {nfet  0.84 0.5  1}
-    s1.XMD2P  {pfet  1.68 0.5  1}
-    s1.XMD3N  {nfet  0.42 0.15 1}
-    s1.XMD3P  {pfet  0.84 0.15 1}
-    s1.XMD4N  {nfet  0.84 0.5  1}
-    s1.XMD4P  {pfet  1.68 0.5  1}
-    s1.XMP1N  {nfet  1.68 0.15 1}
-    s1.XMP2N  {nfet  1.68 0.15 1}
-    s1.XMP1P  {pfet  1.68 0.15 1}
-    s1.XMP2P  {pfet  1.68 0.15 1}
-    s1.XMP3N  {nfet  0.84 0.15 1}
-    s1.XMP3P  {pfet  1.68 0.15 1}
-    s1.XMN1N  {nfet  1.68 0.15 1}
-    s1.XMN2N  {nfet  1.68 0.15 1}
-    s1.XMN1P  {pfet  1.68 0.15 1}
-    s1.XMN2P  {pfet  1.68 0.15 1}
-    s1.XMN3N  {nfet  0.84 0.15 1}
-    s1.XMN3P  {pfet  1.68 0.15 1}
-    s1.XMC1P  {pfet  1.68 0.15 1}
-    s1.XMC2P  {pfet  1.68 0.15 1}
-    s1.XMC1N  {nfet  0.84 0.15 1}
-    s1.XMC2N  {nfet  0.84 0.15 1}
-    s1.XMC3P  {pfet  1.68 0.15 1}
-    s1.XMC4P  {pfet  1.68 0.15 1}
-    s1.XMC3N  {nfet  0.84 0.15 1}
-    s1.XMC4N  {nfet  0.84 0.15 1}
-    s1.XMC5N  {nfet  1.68 0.15 1}
-    s1.XMC6N  {nfet  1.68 0.15 1}
-    s1.XMC5P  {pfet  1.68 0.15 1}
-    s1.XMC6P  {pfet  1.68 0.15 1}
-    s1.XMC7N  {nfet  0.84 0.15 1}
-    s1.XMC7P  {pfet  1.68 0.15 1}
-    s1.XSP1N  {nlvt  1    0.15 1}
-    s1.XSP1P  {plvt  12   0.35 1}
-    s1.XSN1N  {nlvt  4    0.15 1}
-    s1.XSN1P  {plvt  6    0.35 1}
-    s1.XSC1N  {nlvt  1    0.15 1}
-    s1.XSC1P  {plvt  2    0.35 1}
-    s2.XMIN   {nfet  0.42 0.15 1}
-    s2.XMIP   {pfet  0.84 0.15 1}
-    s2.XS1N   {nlvt  1.5  0.15 1}
-    s2.XS1P   {plvt  3    0.35 1}
-    s2.XS2N   {nlvt  1.5  0.15 1}
-    s2.XS2P   {plvt  3    0.35 1}
-    s2.XH1N   {nlvt  0.42 0.15 1}
-    s2.XH1P   {plvt  0.84 0.35 1}
-    s3.XMIN   {nfet  0.42 0.15 1}
-    s3.XMIP   {pfet  0.84 0.15 1}
-    s3.XSN    {nlvt  2    0.15 1}
-    s3.XSP    {plvt  4    0.35 1}
-    s4.XMIN   {nfet  0.42 0.15 1}
-    s4.XMIP   {pfet  0.84 0.15 1}
-    s4.XSCN   {nlvt  1    0.15 1}
-    s4.XSCP   {plvt  2    0.35 1}
-    s4.XSVN   {nlvt  1    0.15 1}
-    s4.XDUM   {nlvt  2    0.42 1}
-    s4.XSVP   {plvt  2    0.35 1}
-}
+source layout/devices.tcl
+workspace cdc_intcore
 
-# connections: gate, drain and source, or a resistor's two ends
-# the switches' plate-side terminals are sources, which face the channel below their row
-array set nets {
-    ota.XMB   {IBIAS IBIAS VSSA}
-    ota.XMT   {ota_bg ota_tail VSSA}
-    ota.XM7   {ota_bg SOUT VSSA}
-    ota.XM8   {ota_bg ota_pc VSSA}
-    ota.XM1   {SVG ota_s1 ota_tail}
-    ota.XM2   {VCM ota_s2 ota_tail}
-    ota.XMC1  {ota_vc ota_d1 ota_s1}
-    ota.XMC2  {ota_vc ota_d2 ota_s2}
-    ota.XM9   {ota_pc ota_pc VDDA}
-    ota.XM10  {ota_pc ota_vc VDDA}
-    ota.XM11  {ota_vc ota_vc ota_tail}
-    ota.XM3   {ota_d1 ota_d1 VDDA}
-    ota.XM4   {ota_d1 ota_d2 VDDA}
-    ota.XM6   {ota_d2 SOUT VDDA}
-    ota.XRF   {IBIAS ota_bg}
-    ota.XRZ   {ota_cz ota_d2}
-    ota.XCC   {ota_cz SOUT}
-    r.XR      {rfar rsum}
-    s1.XMD1N  {SELP s1_selpb VSSA}
-    s1.XMD1P  {SELP s1_selpb VDDA}
-    s1.XMD2N  {s1_selpb s1_selpd VSSA}
-    s1.XMD2P  {s1_selpb s1_selpd VDDA}
-    s1.XMD3N  {SELN s1_selnb VSSA}
-    s1.XMD3P  {SELN s1_selnb VDDA}
-    s1.XMD4N  {s1_selnb s1_selnd VSSA}
-    s1.XMD4P  {s1_selnb s1_selnd VDDA}
-    s1.XMP1N  {SELP s1_enpb s1_pa}
-    s1.XMP2N  {s1_selpd s1_pa VSSA}
-    s1.XMP1P  {SELP s1_enpb VDDA}
-    s1.XMP2P  {s1_selpd s1_enpb VDDA}
-    s1.XMP3N  {s1_enpb s1_enp VSSA}
-    s1.XMP3P  {s1_enpb s1_enp VDDA}
-    s1.XMN1N  {SELN s1_ennb s1_na}
-    s1.XMN2N  {s1_selnd s1_na VSSA}
-    s1.XMN1P  {SELN s1_ennb VDDA}
-    s1.XMN2P  {s1_selnd s1_ennb VDDA}
-    s1.XMN3N  {s1_ennb s1_enn VSSA}
-    s1.XMN3P  {s1_ennb s1_enn VDDA}
-    s1.XMC1P  {SELP s1_ca VDDA}
-    s1.XMC2P  {SELN s1_nowb s1_ca}
-    s1.XMC1N  {SELP s1_nowb VSSA}
-    s1.XMC2N  {SELN s1_nowb VSSA}
-    s1.XMC3P  {s1_selpd s1_cb VDDA}
-    s1.XMC4P  {s1_selnd s1_late s1_cb}
-    s1.XMC3N  {s1_selpd s1_late VSSA}
-    s1.XMC4N  {s1_selnd s1_late VSSA}
-    s1.XMC5N  {s1_nowb s1_encb s1_cc}
-    s1.XMC6N  {s1_late s1_cc VSSA}
-    s1.XMC5P  {s1_nowb s1_encb VDDA}
-    s1.XMC6P  {s1_late s1_encb VDDA}
-    s1.XMC7N  {s1_encb s1_enc VSSA}
-    s1.XMC7P  {s1_encb s1_enc VDDA}
-    s1.XSP1N  {s1_enp VREFP rfar}
-    s1.XSP1P  {s1_enpb rfar VREFP}
-    s1.XSN1N  {s1_enn VREFN rfar}
-    s1.XSN1P  {s1_ennb rfar VREFN}
-    s1.XSC1N  {s1_enc VCM rfar}
-    s1.XSC1P  {s1_encb rfar VCM}
-    s2.XMIN   {S2ON s2_enb VSSA}
-    s2.XMIP   {S2ON s2_enb VDDA}
-    s2.XS1N   {S2ON s2_mid SVG}
-    s2.XS1P   {s2_enb s2_mid SVG}
-    s2.XS2N   {S2ON s2_mid SCP}
-    s2.XS2P   {s2_enb s2_mid SCP}
-    s2.XH1N   {s2_enb s2_mid VCM}
-    s2.XH1P   {S2ON s2_mid VCM}
-    s3.XMIN   {S3ON s3_enb VSSA}
-    s3.XMIP   {S3ON s3_enb VDDA}
-    s3.XSN    {S3ON SOUT SCP}
-    s3.XSP    {s3_enb SOUT SCP}
-    s4.XMIN   {S4SVG s4_tscp VSSA}
-    s4.XMIP   {S4SVG s4_tscp VDDA}
-    s4.XSCN   {s4_tscp rsum SCP}
-    s4.XSCP   {S4SVG rsum SCP}
-    s4.XSVN   {S4SVG rsum SVG}
-    s4.XSVP   {s4_tscp rsum SVG}
-    s4.XDUM   {S4SVG SVG SVG}
-}
+set pitch 0.8
+set margin 0.8
+array set pin {}
+array set track {}
+array set reach {}
 
-# rows from the bottom; a group is {ring body members ?flip?}, ring p (substrate tap), n (well tap) or none,
-# and flip mirrors it so that gates and drains face down into the channel below
-# members: a device, or {centroid A B} and {interdigit A B} for the matched pairs, with dummies at the ends
-set rows {
-    {{p VSSA {{part ota.XM7 1 2}}}}
-    {{p VSSA {{part ota.XM7 2 2}}}}
-    {{p VSSA {ota.XMT}}}
-    {{p VSSA {ota.XMB ota.XM8}}}
-    {{n VDDA {{interdigit ota.XM3 ota.XM4} ota.XM6 ota.XM9 ota.XM10}}}
-    {{p VSSA {{centroid ota.XM1 ota.XM2}}} {p VSSA {ota.XMC1 ota.XMC2 ota.XM11}}}
-    {{p VSSA {s2.XMIN s2.XS1N s2.XS2N s2.XH1N s3.XMIN s3.XSN s4.XMIN s4.XSCN s4.XSVN s4.XDUM}}
-     {n VDDA {s2.XS1P s2.XS2P s2.XMIP s2.XH1P s3.XMIP s3.XSP s4.XMIP s4.XSCP s4.XSVP}}}
-    {{none - {r.XR}}}
-    {{p VSSA {s1.XMD1N s1.XMD2N s1.XMD3N s1.XMD4N s1.XMP1N s1.XMP2N s1.XMP3N s1.XMN1N s1.XMN2N s1.XMN3N
-              s1.XMC1N s1.XMC2N s1.XMC3N s1.XMC4N s1.XMC5N s1.XMC6N s1.XMC7N s1.XSP1N s1.XSN1N s1.XSC1N}}}
-    {{n VDDA {s1.XMD1P s1.XMD2P s1.XMD3P s1.XMD4P s1.XMP1P s1.XMP2P s1.XMP3P s1.XMN1P s1.XMN2P s1.XMN3P
-              s1.XMC1P s1.XMC2P s1.XMC3P s1.XMC4P s1.XMC5P s1.XMC6P s1.XMC7P s1.XSP1P s1.XSN1P s1.XSC1P} flip}}
-    {{none - {ota.XRF ota.XRZ}}}
-    {{none - {ota.XCC}}}
-}
-
-# track order in a channel, bottom up: the plates' nets and R's summing end on top, shielded from the
-# rest by the references and supplies. The switches' inverted controls go with the controls, because
-# s4_tscp beside rsum put 6.5 fF from a full-swing edge on the summing node at every steer.
-array set rank {S2ON 10 S3ON 10 S4SVG 10 SELP 10 SELN 10 s2_enb 11 s3_enb 11 s4_tscp 11
-                VSSA 80 VDDA 81 VCM 85 rsum 89 SVG 90 SCP 91}
-
-set ports {VDDA VSSA VCM VREFP VREFN SVG SCP SOUT IBIAS SELP SELN S2ON S3ON S4SVG}
-
-# spacings in um
-set unit_gap 0.6
-set group_gap 2.5
-set ring_margin 0.8
-set track_pitch 0.8
-set track_width 0.42
-set stub_width 0.38
-set stub_pitch 0.54
-set channel_margin 1.0
-set trunk_pitch 0.8
-
-file delete -force build/layout
-file mkdir build/layout
-cd build/layout
-set gridstep 0.005
-
-proc ongrid {v} {
-    global gridstep
-    return [format %.3f [expr {round($v / $gridstep) * $gridstep}]]
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values [ongrid $x1]um [ongrid $y1]um [ongrid $x2]um [ongrid $y2]um
-    paint $layer
-}
-
-proc paint_square {layer x y half} {
-    paint_rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    paint_square via1 $x $y 0.13
-    paint_square m1 $x $y 0.18
-    paint_square m2 $x $y 0.18
-}
-
-proc via2 {x y} {
-    paint_square via2 $x $y 0.14
-    paint_square m2 $x $y 0.19
-    paint_square m3 $x $y 0.19
-}
-
-proc via3 {x y} {
-    paint_square via3 $x $y 0.16
-    paint_square m3 $x $y 0.21
-    paint_square m4 $x $y 0.21
-}
-
-# rectangles of a saved cell, in um, by layer
-proc cell_rects {name} {
-    set fd [open $name.mag]
-    set layer ""
-    set rects [dict create]
-    foreach line [split [read $fd] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend rects $layer [list [expr {$a * 0.005}] [expr {$b * 0.005}] [expr {$c * 0.005}] [expr {$d * 0.005}]]
-        }
-    }
-    close $fd
-    return $rects
-}
-
-proc bbox_of {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    dict for {layer list} $rects {
-        if {$layer eq "checkpaint"} continue
-        foreach r $list {
-            lassign $r a b c d
-            set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-            set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-        }
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-proc generate {name device params} {
-    load $name -silent
-    box values 0 0 0 0
-    set defaults [sky130::${device}_defaults]
-    sky130::${device}_draw [dict merge $defaults $params]
-    save $name
-}
-
-# cell registry: bbox, and pins {terminal x1 x2 y side layer ?x?} with side up or down, layer m1 or m4,
-# and a second place for a gate pad
-array set cell_bbox {}
-array set cell_pins {}
-
-array set device_of {
-    nfet sky130_fd_pr__nfet_01v8
-    nlvt sky130_fd_pr__nfet_01v8_lvt
-    pfet sky130_fd_pr__pfet_01v8
-    plvt sky130_fd_pr__pfet_01v8_lvt
-}
-
-# one MOS with its straps: gates joined in li to a pad at each end, even strips down to the
-# source bar and odd strips up to the drain bar (a tied dummy has every terminal on its source bar)
-proc mos_cell {type w l nf tied} {
-    global device_of cell_bbox cell_pins
-    set name [string map {. p} "${type}_w${w}_l${l}_nf${nf}[expr {$tied ? {_tied} : {}}]"]
-    if {[info exists cell_bbox($name)]} {return $name}
-    generate $name $device_of($type) [list w $w l $l nf $nf guard 0 viagate 0 botc 0 topc 1]
-    set rects [cell_rects $name]
-
-    set strips {}
-    foreach r [dict get $rects viali] {
-        lassign $r a b c d
-        if {$d - $b > $c - $a || $nf == 1} {lappend strips $r}
-    }
-    set strips [lsort -real -index 0 $strips]
-    set gates [lsort -real -index 0 [dict get $rects polycont]]
-    lassign [lindex $strips 0] sx1 sy1 sx2 sy2
-    set m1_top [expr {$sy2 + 0.06}]
-    set m1_bottom [expr {$sy1 - 0.06}]
-    set x0 [expr {($sx1 + $sx2) / 2}]
-
-    # gate bar with a pad at each end
-    set gy1 [lindex $gates 0 1]
-    set gy2 [lindex $gates 0 3]
-    set gy [expr {($gy1 + $gy2) / 2}]
-    set gx [expr {$x0 - 0.485}]
-    set xn [expr {([lindex $strips end 0] + [lindex $strips end 2]) / 2}]
-    set gxr [expr {$xn + 0.485}]
-    paint_rect li [expr {$gx - 0.165}] $gy1 [expr {$gxr + 0.165}] $gy2
-    foreach x [list $gx $gxr] {
-        paint_square li $x $gy 0.165
-        paint_square mcon $x $gy 0.085
-        paint_square m1 $x $gy 0.18
-    }
-
-    # source and drain bars
-    set dbar1 [expr {$m1_top + 0.14}]
-    set dbar2 [expr {$dbar1 + 0.36}]
-    set sbar2 [expr {$m1_bottom - 0.14}]
-    set sbar1 [expr {$sbar2 - 0.36}]
-    set even {}
-    set odd {}
-    set i 0
-    foreach r $strips {
-        set xc [expr {([lindex $r 0] + [lindex $r 2]) / 2}]
-        if {$i % 2 == 0} {
-            lappend even $xc
-            paint_rect m1 [expr {$xc - 0.115}] $sbar1 [expr {$xc + 0.115}] [expr {$m1_bottom + 0.01}]
-        } else {
-            lappend odd $xc
-            paint_rect m1 [expr {$xc - 0.115}] [expr {$m1_top - 0.01}] [expr {$xc + 0.115}] $dbar2
-        }
-        incr i
-    }
-    set last [expr {max([lindex $even end], [lindex $odd end]) + 0.115}]
-    set ex1 [expr {$gx - 0.18}]
-    set ex2 $last
-    set ox1 [expr {$x0 - 0.15}]
-    set ox2 $last
-    paint_rect m1 $ex1 $sbar1 $ex2 $sbar2
-    paint_rect m1 $ox1 $dbar1 $ox2 $dbar2
-
-    if {$tied} {
-        # dummy: drain bar and gate pad down to the source bar at the left
-        paint_rect m1 [expr {$gx - 0.18}] $dbar1 $ox2 $dbar2
-        paint_rect m1 [expr {$gx - 0.18}] $sbar1 [expr {$gx + 0.18}] $dbar2
-        paint_rect m1 [expr {$gx - 0.18}] $sbar1 $ex2 $sbar2
-        set pins [list [list S [expr {$gx}] [expr {$ex2 - 0.2}] [expr {($sbar1 + $sbar2) / 2}] down m1]]
-    } else {
-        set pins [list \
-            [list G $gx $gx $gy up m1 $gxr] \
-            [list D [expr {$ox1 + 0.18}] [expr {$ox2 - 0.18}] [expr {($dbar1 + $dbar2) / 2}] up m1] \
-            [list S [expr {$ex1 + 0.18}] [expr {$ex2 - 0.18}] [expr {($sbar1 + $sbar2) / 2}] down m1]]
-    }
-    save
-    set cell_bbox($name) [bbox_of [cell_rects $name]]
-    set cell_pins($name) $pins
-    return $name
-}
-
-# poly resistor laid on its side: one segment, or segments in series with a dummy at each end
-proc res_cell {w l n} {
-    global cell_bbox cell_pins
-    set base [string map {. p} "res_w${w}_l${l}_n${n}"]
-    set name ${base}_side
-    if {[info exists cell_bbox($name)]} {return $name}
-    set count [expr {$n == 1 ? 1 : $n + 2}]
-    generate $base sky130_fd_pr__res_high_po_0p35 [list w $w l $l nx $count guard 0]
-    set rects [cell_rects $base]
-    set top {}
-    set bottom {}
-    foreach r [dict get $rects viali] {
-        lassign $r a b c d
-        set pad [list [expr {($a + $c) / 2}] [expr {($b + $d) / 2}] [expr {$a - 0.04}] $b [expr {$c + 0.04}] $d]
-        if {$b > 0} {lappend top $pad} else {lappend bottom $pad}
-    }
-    set top [lsort -real -index 0 $top]
-    set bottom [lsort -real -index 0 $bottom]
-    if {$n == 1} {
-        set ends [list T [lindex $top 0] B [lindex $bottom 0]]
-    } else {
-        # series: odd segments join the next at the top, even ones at the bottom
-        for {set s 1} {$s < $n} {incr s} {
-            set row [expr {$s % 2 ? $top : $bottom}]
-            lassign [lindex $row $s] xa ya a1 b1 a2 b2
-            lassign [lindex $row [expr {$s + 1}]] xb yb c1 d1 c2 d2
-            paint_rect m1 $a1 $b1 $c2 $b2
-        }
-        # dummies: both ends joined over the body
-        foreach i [list 0 [expr {$n + 1}]] {
-            lassign [lindex $top $i] x y a1 b1 a2 b2
-            lassign [lindex $bottom $i] x y c1 d1 c2 d2
-            paint_rect m1 $c1 $d1 $a2 $b2
-        }
-        set ends [list T [lindex $bottom 1] B [lindex $bottom $n] VSSA [lindex $bottom 0] VSSA [lindex $bottom end]]
-    }
-    save
-    lassign [bbox_of [cell_rects $base]] x1 y1 x2 y2
-
-    # a quarter turn clockwise takes (x, y) to (y, -x)
-    load $name -silent
-    box values 0 0 0 0
-    getcell $base 90 child 0 0 parent 0 0
-    save $name
-    set cell_bbox($name) [list $y1 [expr {-$x2}] $y2 [expr {-$x1}]]
-    set middle [expr {-($x1 + $x2) / 2}]
-    set pins {}
-    foreach {term pad} $ends {
-        lassign $pad xc yc a1 b1 a2 b2
-        set y [expr {-$xc}]
-        if {$n == 1} {
-            set side [expr {$term eq "T" ? "up" : "down"}]
-        } else {
-            set side [expr {$y > $middle ? "up" : "down"}]
-        }
-        lappend pins [list $term [expr {$b1 + 0.2}] [expr {$b2 - 0.2}] $y $side m1]
-    }
-    set cell_pins($name) $pins
-    return $name
-}
-
-# two MIM capacitors side by side, the first mirrored, so that their top plates face each other and
-# are joined in m4 across the gap; each bottom plate has its own pin at its outer strip
-proc mim_cell {w l n} {
-    global cell_bbox cell_pins
-    if {$n != 2} {error "the Miller capacitor is drawn as a pair"}
-    set unit [string map {. p} "mim_w${w}_l${l}"]
-    generate $unit sky130_fd_pr__cap_mim_m3_1 [list w $w l $l]
-    set rects [cell_rects $unit]
-    lassign [bbox_of $rects] ux1 uy1 ux2 uy2
-    lassign [lindex [dict get $rects mimcapcontact] 0] px1 py1 px2 py2
-    lassign [lindex [dict get $rects via3] 0] sx1 sy1 sx2 sy2
-    set name "${unit}_pair"
-    load $name -silent
-    set width [expr {$ux2 - $ux1}]
-    set gap 2.0
-    set right [expr {$width + $gap - $ux1}]
-    box values 0 0 0 0
-    getcell $unit h child 0 0 parent [ongrid $ux2]um 0um
-    box values 0 0 0 0
-    getcell $unit child 0 0 parent [ongrid $right]um 0um
-    paint_rect m4 [expr {$ux2 - $px1 - 1.0}] -5 [expr {$right + $px1 + 1.0}] 5
-    save $name
-    # keep-out of 1.5 um around the plates for unrelated metal 3
-    set cell_bbox($name) [list -1.5 [expr {$uy1 - 1.5}] [expr {2 * $width + $gap + 1.5}] [expr {$uy2 + 1.5}]]
-    set strip [expr {($sx1 + $sx2) / 2}]
-    set cell_pins($name) [list \
-        [list T $right $right [expr {$py1 + 0.5}] down m4] \
-        [list B [expr {$ux2 - $strip}] [expr {$ux2 - $strip}] [expr {$sy1 + 0.2}] down m4] \
-        [list B [expr {$right + $strip}] [expr {$right + $strip}] [expr {$sy1 + 0.2}] down m4]]
-    return $name
-}
-
-# a cell mirrored top to bottom, (x, y) to (x, -y), so that its gates and drains face down
-proc flipped {cell} {
-    global cell_bbox cell_pins
-    set name ${cell}_flip
-    if {[info exists cell_bbox($name)]} {return $name}
-    load $name -silent
-    box values 0 0 0 0
-    getcell $cell v child 0 0 parent 0 0
-    save $name
+# placement: the cell's box from (x, y) at its lower left, or centred on x with "c"
+proc put {inst cell x y {anchor l}} {
+    global cell_bbox cell_pins pin
     lassign $cell_bbox($cell) x1 y1 x2 y2
-    set cell_bbox($name) [list $x1 [expr {-$y2}] $x2 [expr {-$y1}]]
-    set pins {}
-    foreach pin $cell_pins($cell) {
-        lassign $pin term a b y side layer alt
-        lappend pins [list $term $a $b [expr {-$y}] [expr {$side eq "up" ? "down" : "up"}] $layer {*}$alt]
+    if {$anchor eq "c"} {set x [expr {$x - ($x2 - $x1) / 2}]}
+    set ox [ongrid [expr {$x - $x1}]]
+    set oy [ongrid [expr {$y - $y1}]]
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent ${ox}um ${oy}um
+    set pin($inst.box) [list [expr {$ox + $x1}] [expr {$oy + $y1}] [expr {$ox + $x2}] [expr {$oy + $y2}]]
+    foreach p $cell_pins($cell) {
+        lassign $p term a b yp side layer
+        lappend pin($inst.$term) [list [expr {$ox + $a}] [expr {$ox + $b}] [expr {$oy + $yp}] $layer]
     }
-    set cell_pins($name) $pins
-    return $name
 }
 
-# a device entry becomes placed units {cell nets}
-proc units_of {member} {
-    global size nets
-    if {[lindex $member 0] eq "part"} {
-        # part k of n of a wide device, each in a row of its own
-        lassign $member kind dev k n
-        lassign $size($dev) type w l nf
-        set share [expr {$k < $n ? $nf / $n : $nf - ($n - 1) * ($nf / $n)}]
-        lassign $nets($dev) g d s
-        return [list [list [mos_cell $type $w $l $share 0] [list G $g D $d S $s]]]
+# a pin's x at the left end, right end or centre of its bar, and its y
+proc px {inst term {where c} {index 0}} {
+    global pin
+    lassign [lindex $pin($inst.$term) $index] a b
+    return [dict get [list l $a r $b c [expr {($a + $b) / 2}]] $where]
+}
+
+proc py {inst term {index 0}} {
+    global pin
+    return [lindex $pin($inst.$term) $index 2]
+}
+
+proc top {inst} {global pin; return [lindex $pin($inst.box) 3]}
+proc width {cell} {global cell_bbox; lassign $cell_bbox($cell) x1 y1 x2 y2; return [expr {$x2 - $x1}]}
+proc height {cell} {global cell_bbox; lassign $cell_bbox($cell) x1 y1 x2 y2; return [expr {$y2 - $y1}]}
+
+# a channel's m3 tracks, bottom up, one row of nets to a pitch
+proc tracks {chan y nets} {
+    global track pitch
+    foreach row $nets {
+        foreach net $row {set track($chan,$net) [ongrid $y]}
+        set y [expr {$y + $pitch}]
     }
-    if {[llength $member] == 3} {
-        lassign $member kind a b
-        lassign $size($a) type w l nf
-        set pattern {}
-        if {$kind eq "centroid"} {
-            for {set i 0} {$i < $nf / 2} {incr i} {lappend pattern A B B A}
+    return [expr {$y - $pitch}]
+}
+
+# from a pin to its net's track, in m2 from m1 or in m4 from m4
+# Centres go on the grid first, so that no cut is rounded below its size.
+proc link {chan net x y {layer m1}} {
+    global track reach
+    set x [ongrid $x]
+    set y [ongrid $y]
+    set yt $track($chan,$net)
+    if {$layer eq "m1"} {
+        via1 $x $y
+        paint_rect m2 [expr {$x - 0.19}] [expr {min($y, $yt)}] [expr {$x + 0.19}] [expr {max($y, $yt)}]
+        via2 $x $yt
+    } else {
+        paint_rect m4 [expr {$x - 0.21}] [expr {min($y, $yt)}] [expr {$x + 0.21}] [expr {max($y, $yt)}]
+        via3 $x $yt
+    }
+    lappend reach($chan,$net) $x
+}
+
+proc hook {chan net inst term {where c} {index 0}} {
+    global pin
+    link $chan $net [px $inst $term $where $index] [py $inst $term $index] [lindex $pin($inst.$term) $index 3]
+}
+
+# source carried across its own device to the gate side, from a via beside its bar
+proc lift {chan net inst {x ""}} {
+    set xs [px $inst S r]
+    if {$x eq ""} {set x [expr {$xs + 0.445}]}
+    set y [py $inst S]
+    paint_rect m1 $xs [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+    link $chan $net $x $y
+}
+
+# m4 between one net's tracks in two channels
+proc riser {net x chan1 chan2} {
+    global track reach
+    set x [ongrid $x]
+    foreach chan [list $chan1 $chan2] {
+        via3 $x $track($chan,$net)
+        lappend reach($chan,$net) $x
+    }
+    paint_rect m4 [expr {$x - 0.21}] [expr {min($track($chan1,$net), $track($chan2,$net))}] \
+        [expr {$x + 0.21}] [expr {max($track($chan1,$net), $track($chan2,$net))}]
+}
+
+# tap ring around placed instances
+proc ring {kind insts} {
+    global pin margin
+    set boxes [lmap i $insts {set pin($i.box)}]
+    set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
+    set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
+    set y2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 3}]]
+    return [tap_ring $kind [expr {$x1 - $margin}] [expr {$y1 - $margin}] [expr {$x2 + $margin}] [expr {$y2 + $margin}]]
+}
+
+# m1 from a supply source bar to the ring, at most 2 um wide to stay narrow metal (m1.3)
+proc strap {inst ringbox {way down}} {
+    lassign $ringbox ox1 oy1 ox2 oy2
+    set y [py $inst S]
+    set a [expr {max([px $inst S l] - 0.18, [px $inst S] - 1.0)}]
+    set b [expr {min([px $inst S r] + 0.18, [px $inst S] + 1.0)}]
+    paint_rect m1 $a $y $b [expr {$way eq "up" ? $oy2 - 0.3 : $oy1 + 0.3}]
+}
+
+# m2 between two ring edges
+proc tie {x y1 y2} {
+    lassign [lmap v [list $x $y1 $y2] {ongrid $v}] x y1 y2
+    via1 $x $y1
+    via1 $x $y2
+    paint_rect m2 [expr {$x - 0.18}] [expr {min($y1, $y2)}] [expr {$x + 0.18}] [expr {max($y1, $y2)}]
+}
+
+proc ring_link {chan net ringbox x side} {
+    lassign $ringbox ox1 oy1 ox2 oy2
+    link $chan $net $x [expr {$side eq "top" ? $oy2 - 0.235 : $oy1 + 0.235}]
+}
+
+# a row from (x, y) with 0.6 um between cells; "|" leaves room for a tap strip and returns its centre
+proc lay {x y items} {
+    global pin
+    set strips {}
+    foreach {inst cell} $items {
+        if {$inst eq "|"} {
+            lappend strips [expr {$x + 0.5}]
+            set x [expr {$x + 1.6}]
         } else {
-            for {set i 0} {$i < $nf} {incr i} {lappend pattern A B}
-        }
-        set body [expr {[string index $type 0] eq "p" ? "VDDA" : "VSSA"}]
-        set dummy [mos_cell $type $w $l 1 1]
-        set units [list [list $dummy [list S $body]]]
-        set cell [mos_cell $type $w $l 1 0]
-        foreach p $pattern {
-            set dev [expr {$p eq "A" ? $a : $b}]
-            lassign $nets($dev) g d s
-            lappend units [list $cell [list G $g D $d S $s]]
-        }
-        lappend units [list $dummy [list S $body]]
-        return $units
-    }
-    lassign $size($member) type w l nf
-    switch $type {
-        res {
-            lassign $nets($member) t b
-            return [list [list [res_cell $w $l $nf] [list T $t B $b VSSA VSSA]]]
-        }
-        mim {
-            lassign $nets($member) t b
-            return [list [list [mim_cell $w $l $nf] [list T $t B $b]]]
-        }
-        default {
-            lassign $nets($member) g d s
-            return [list [list [mos_cell $type $w $l $nf 0] [list G $g D $d S $s]]]
+            put $inst $cell $x $y
+            set x [expr {[lindex $pin($inst.box) 2] + 0.6}]
         }
     }
+    return $strips
 }
 
-# build every cell, place groups along each row, and collect the pins by channel
-set row_height {}
-set row_groups {}
-foreach row $rows {
-    set x 0.0
-    set height 0.0
-    set groups {}
-    foreach group $row {
-        lassign $group ring body members flip
-        set units {}
-        foreach member $members {
-            foreach u [units_of $member] {
-                if {$flip eq "flip"} {lset u 0 [flipped [lindex $u 0]]}
-                lappend units $u
-            }
-        }
-        set ux 0.0
-        set uh 0.0
-        set list {}
-        foreach u $units {
-            lassign $u cell map
-            lassign $cell_bbox($cell) x1 y1 x2 y2
-            lappend list [list $cell $map [expr {$ux - $x1}] [expr {-$y1}]]
-            set ux [expr {$ux + ($x2 - $x1) + $unit_gap}]
-            set uh [expr {max($uh, $y2 - $y1)}]
-        }
-        set gw [expr {$ux - $unit_gap}]
-        set border [expr {$ring eq "none" ? 0.0 : $ring_margin + 0.47}]
-        set side [expr {$flip eq "flip" ? "up" : "down"}]
-        lappend groups [list $ring $body [expr {$x + $border}] $border $gw $uh $list $side]
-        set x [expr {$x + $gw + 2 * $border + $group_gap}]
-        set height [expr {max($height, $uh + 2 * $border)}]
-    }
-    lappend row_height $height
-    lappend row_groups $groups
-}
-
-# channel c lies above row c-1 and below row c (rows counted from 0, channel 0 at the bottom)
-proc pin_channel {r side} {
-    return [expr {$side eq "up" ? $r + 1 : $r}]
-}
-
-set nrows [llength $rows]
-array set channel_nets {}
-array set from {}
-for {set c 0} {$c <= $nrows} {incr c} {set channel_nets($c) {}}
-for {set r 0} {$r < $nrows} {incr r} {
-    foreach g [lindex $row_groups $r] {
-        lassign $g ring body gx gy gw gh list side
-        if {$ring ne "none"} {
-            set c [pin_channel $r $side]
-            lappend channel_nets($c) $body
-            lappend from($c,$body) $side
-        }
-        foreach u $list {
-            lassign $u cell map
-            foreach pin $cell_pins($cell) {
-                lassign $pin term
-                set net [dict get $map $term]
-                set c [pin_channel $r [lindex $pin 4]]
-                lappend channel_nets($c) $net
-                lappend from($c,$net) [lindex $pin 4]
-            }
-        }
-    }
-}
-
-# tracks of nets reached only from the row below come first, those reached only from above last,
-# so that few stubs cross; rank orders them within
-proc net_key {c net} {
-    global rank from
-    set sides [lsort -unique $from($c,$net)]
-    set class [expr {$sides eq "up" ? 0 : ($sides eq "down" ? 2 : 1)}]
-    set r [expr {[info exists rank($net)] ? $rank($net) : 50}]
-    return [list $class $r $net]
-}
-
-proc by_key {a b} {
-    foreach x $a y $b {
-        if {$x != $y} {return [expr {[string is double $x] && [string is double $y] ? ($x < $y ? -1 : 1) : [string compare $x $y]}]}
-    }
-    return 0
-}
-
-proc net_rank {net} {
-    global rank
-    return [expr {[info exists rank($net)] ? $rank($net) : 50}]
-}
-
-proc by_rank {a b} {
-    set d [expr {[net_rank $a] - [net_rank $b]}]
-    if {$d != 0} {return $d}
-    return [string compare $a $b]
-}
-
-# channel heights, track heights and row positions
-array set track_y {}
-array set net_channels {}
-set y 0.0
-set row_y {}
-for {set c 0} {$c <= $nrows} {incr c} {
-    set keys {}
-    foreach net [lsort -unique $channel_nets($c)] {lappend keys [net_key $c $net]}
-    set list {}
-    foreach key [lsort -command by_key $keys] {lappend list [lindex $key 2]}
-    set channel_nets($c) $list
-    set ty [expr {$y + $channel_margin + $track_width / 2}]
-    foreach net $list {
-        set track_y($c,$net) $ty
-        lappend net_channels($net) $c
-        set ty [expr {$ty + $track_pitch}]
-    }
-    set y [expr {$ty - $track_pitch + $track_width / 2 + $channel_margin}]
-    if {$list eq {}} {set y [expr {$y + 1.5}]}
-    if {$c < $nrows} {
-        lappend row_y $y
-        set y [expr {$y + [lindex $row_height $c]}]
-    }
-}
-
-# nets in more than one channel get a trunk in m4
-set trunk_nets {}
-foreach net [lsort -command by_rank [array names net_channels]] {
-    if {[llength $net_channels($net)] > 1} {lappend trunk_nets $net}
-}
-
-# place the cells and draw the rings in the top cell
-load cdc_intcore -silent
-set pins_by_channel [dict create]
-for {set r 0} {$r < $nrows} {incr r} {
-    set ry [lindex $row_y $r]
-    foreach g [lindex $row_groups $r] {
-        lassign $g ring body gx gy gw gh list side
-        foreach u $list {
-            lassign $u cell map ox oy
-            set px [expr {$gx + $ox}]
-            set py [expr {$ry + $gy + $oy}]
-            box values 0 0 0 0
-            getcell $cell child 0 0 parent [ongrid $px]um [ongrid $py]um
-            foreach pin $cell_pins($cell) {
-                lassign $pin term x1 x2 yp side layer alt
-                set net [dict get $map $term]
-                set other [expr {$alt eq "" ? {} : [expr {$px + $alt}]}]
-                dict lappend pins_by_channel [pin_channel $r $side] \
-                    [list $net [expr {$px + $x1}] [expr {$px + $x2}] [expr {$py + $yp}] $layer {*}$other]
-            }
-        }
-        if {$ring eq "none"} continue
-        set ix1 [expr {$gx - $ring_margin}]
-        set iy1 [expr {$ry + $gy - $ring_margin}]
-        set ix2 [expr {$gx + $gw + $ring_margin}]
-        set iy2 [expr {$ry + $gy + $gh + $ring_margin}]
-        set ox1 [expr {$ix1 - 0.47}]; set oy1 [expr {$iy1 - 0.47}]
-        set ox2 [expr {$ix2 + 0.47}]; set oy2 [expr {$iy2 + 0.47}]
-        if {$ring eq "p"} {set tap psd; set cont psc} else {set tap nsd; set cont nsc}
+# Tap strips across a ring between tall units: a 36 or 40 um unit has diffusion more than 15 um from
+# the ring above and below it (LU.2, LU.3).
+proc strips {kind ringbox xs} {
+    lassign $ringbox ox1 oy1 ox2 oy2
+    if {$kind eq "p"} {set tap psd; set cont psc} else {set tap nsd; set cont nsc}
+    foreach x $xs {
         foreach {layer half} [list $tap 0.235 li 0.17 $cont 0.085 m1 0.175 mcon 0.085] {
-            set a [expr {0.235 - $half}]
-            set b [expr {0.235 + $half}]
-            paint_rect $layer [expr {$ox1 + $a}] [expr {$oy1 + $a}] [expr {$ox2 - $a}] [expr {$oy1 + $b}]
-            paint_rect $layer [expr {$ox1 + $a}] [expr {$oy2 - $b}] [expr {$ox2 - $a}] [expr {$oy2 - $a}]
-            paint_rect $layer [expr {$ox1 + $a}] [expr {$oy1 + $a}] [expr {$ox1 + $b}] [expr {$oy2 - $a}]
-            paint_rect $layer [expr {$ox2 - $b}] [expr {$oy1 + $a}] [expr {$ox2 - $a}] [expr {$oy2 - $a}]
-        }
-        if {$ring eq "n"} {
-            paint_rect nwell [expr {$ox1 - 0.2}] [expr {$oy1 - 0.2}] [expr {$ox2 + 0.2}] [expr {$oy2 + 0.2}]
-        }
-        set edge [expr {$side eq "up" ? $oy2 - 0.235 : $oy1 + 0.235}]
-        dict lappend pins_by_channel [pin_channel $r $side] [list $body [expr {$ox1 + 1.0}] [expr {$ox2 - 1.0}] $edge m1]
-    }
-}
-
-# stubs from the pins to their tracks, a via at each end; a pin with room takes the first free place
-set extent [dict create]
-set taken_all {}
-for {set c 0} {$c <= $nrows} {incr c} {
-    set taken {}
-    if {![dict exists $pins_by_channel $c]} continue
-    # fixed pins first, so that those with a range move out of their way
-    set pins [lsort -command {apply {{a b} {
-        expr {(([lindex $a 2] - [lindex $a 1]) > ([lindex $b 2] - [lindex $b 1])) - (([lindex $a 2] - [lindex $a 1]) < ([lindex $b 2] - [lindex $b 1]))}
-    }}} [dict get $pins_by_channel $c]]
-    foreach pin $pins {
-        lassign $pin net x1 x2 yp layer alt
-        set yt $track_y($c,$net)
-        set ya [expr {min($yp, $yt) - 0.27}]
-        set yb [expr {max($yp, $yt) + 0.27}]
-        set best ""
-        set mid [expr {($x1 + $x2) / 2}]
-        set candidates {}
-        for {set step 0} {$step <= int(($x2 - $x1) / 0.05) + 1} {incr step} {
-            foreach sign {1 -1} {
-                set x [expr {$mid + $sign * $step * 0.025}]
-                if {$x >= $x1 - 1e-6 && $x <= $x2 + 1e-6} {lappend candidates $x}
-            }
-        }
-        # a gate's second pad, at the other end of its bar
-        if {$alt ne ""} {lappend candidates $alt}
-        foreach x $candidates {
-            set free 1
-            set share ""
-            foreach t $taken {
-                lassign $t tx ta tb tl tn
-                set dx [expr {abs($tx - $x)}]
-                if {$tl ne $layer || $dx >= $stub_pitch || $ta >= $yb || $tb <= $ya} continue
-                if {$tn eq $net && $dx <= $stub_width} {set share $tx; continue}
-                set free 0
-                break
-            }
-            if {$free} {set best $x; break}
-        }
-        if {$best eq ""} {
-            set near {}
-            foreach t $taken {if {abs([lindex $t 0] - $x1) < 1.0} {lappend near $t}}
-            error "no room for a stub of $net in channel $c at x = $x1 .. $x2, y = $ya .. $yb, beside $near"
-        }
-        set x [ongrid $best]
-        lappend taken [list $x $ya $yb $layer $net]
-        lappend taken_all [list $x $ya $yb $layer $net]
-        set h [expr {$stub_width / 2}]
-        if {$layer eq "m1"} {
-            # a stub that overlaps one of its own net lands on that one's via
-            via1 $x $yp
-            paint_rect m2 [expr {$x - $h}] [expr {min($yp, $yt)}] [expr {$x + $h}] [expr {max($yp, $yt)}]
-            via2 [expr {$share eq "" ? $x : $share}] $yt
-        } else {
-            paint_rect m4 [expr {$x - 0.21}] [expr {min($yp, $yt)}] [expr {$x + 0.21}] [expr {max($yp, $yt)}]
-            via3 $x $yt
-        }
-        if {[dict exists $extent $c,$net]} {
-            lassign [dict get $extent $c,$net] lo hi
-            dict set extent $c,$net [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
-        } else {
-            dict set extent $c,$net [list $x $x]
+            set inset [expr {0.235 - $half}]
+            paint_rect $layer [expr {$x - $half}] [expr {$oy1 + $inset}] [expr {$x + $half}] [expr {$oy2 - $inset}]
         }
     }
 }
 
-# each trunk goes where its stubs lie, clear of the other trunks and of the capacitors' stubs
-set m4_taken {}
-foreach t $taken_all {
-    lassign $t tx ta tb tl tn
-    if {$tl eq "m4"} {lappend m4_taken [list $tx $ta $tb $tn]}
-}
-array set trunk_x {}
-foreach net $trunk_nets {
-    set xs {}
-    set ys {}
-    foreach c $net_channels($net) {
-        lappend ys $track_y($c,$net)
-        if {[dict exists $extent $c,$net]} {lappend xs {*}[dict get $extent $c,$net]}
-    }
-    set xs [lsort -real $xs]
-    set ys [lsort -real $ys]
-    set ya [expr {[lindex $ys 0] - 0.6}]
-    set yb [expr {[lindex $ys end] + 0.6}]
-    set mid [lindex $xs [expr {[llength $xs] / 2}]]
-    for {set step 0} {$step < 4000} {incr step} {
-        set x [ongrid [expr {$mid + ($step % 2 ? -1 : 1) * (($step + 1) / 2) * 0.05}]]
-        set free 1
-        foreach t $m4_taken {
-            lassign $t tx ta tb tn
-            if {$tn ne $net && abs($tx - $x) < $trunk_pitch && $ta < $yb && $tb > $ya} {set free 0; break}
-        }
-        if {$free} break
-    }
-    if {!$free} {error "no room for the trunk of $net"}
-    set trunk_x($net) $x
-    lappend m4_taken [list $x $ya $yb $net]
+# cells
+set sink [mos_cell nfet 40 8 1 0]
+set sink2 [mos_cell nfet 40 8 2 0]
+set sink3 [mos_cell nfet 40 8 3 0]
+set sink_half [mos_cell nfet 20 8 1 0]
+set pair [mos_cell nlvt 30 3 1 0]
+set pair_dummy [mos_cell nlvt 30 3 1 1]
+set bias_diode [mos_cell nlvt 1 6 1 0]
+set cascode [flipped [mos_cell nlvt 20 1 2 0]]
+set mirror [flipped [mos_cell plvt 36 12 1 0]]
+set mirror_dummy [flipped [mos_cell plvt 36 12 1 1]]
+set stage [flipped [mos_cell plvt 24 2 2 0]]
+set bias_pmos [flipped [mos_cell plvt 4 4 1 0]]
+set miller [flipped [mim_cell 30 30 2]]
+set rz [res_cell 1 30 1]
+set rf [res_cell 1 75 1]
+set rint [res_cell 0.35 125 20]
+
+# S1 by column, n below and p above, {G D S} each; a source off the supply is lifted into the channel
+set s1_columns {
+    {{nfet 0.42 0.15} {pfet 0.84 0.15} {SELP selpb VSSA} {SELP selpb VDDA}}
+    {{nfet 0.84 0.5} {pfet 1.68 0.5} {selpb selpd VSSA} {selpb selpd VDDA}}
+    {{nfet 1.68 0.15} {pfet 1.68 0.15} {SELP enpb pa} {SELP enpb VDDA}}
+    {{nfet 1.68 0.15} {pfet 1.68 0.15} {selpd pa VSSA} {selpd enpb VDDA}}
+    {{nfet 0.84 0.15} {pfet 1.68 0.15} {enpb enp VSSA} {enpb enp VDDA}}
+    {{nfet 0.42 0.15} {pfet 0.84 0.15} {SELN selnb VSSA} {SELN selnb VDDA}}
+    {{nfet 0.84 0.5} {pfet 1.68 0.5} {selnb selnd VSSA} {selnb selnd VDDA}}
+    {{nfet 1.68 0.15} {pfet 1.68 0.15} {SELN ennb na} {SELN ennb VDDA}}
+    {{nfet 1.68 0.15} {pfet 1.68 0.15} {selnd na VSSA} {selnd ennb VDDA}}
+    {{nfet 0.84 0.15} {pfet 1.68 0.15} {ennb enn VSSA} {ennb enn VDDA}}
+    {{nfet 0.84 0.15} {pfet 1.68 0.15} {SELP nowb VSSA} {SELP ca VDDA}}
+    {{nfet 0.84 0.15} {pfet 1.68 0.15} {SELN nowb VSSA} {SELN nowb ca}}
+    {{nfet 0.84 0.15} {pfet 1.68 0.15} {selpd late VSSA} {selpd cb VDDA}}
+    {{nfet 0.84 0.15} {pfet 1.68 0.15} {selnd late VSSA} {selnd late cb}}
+    {{nfet 1.68 0.15} {pfet 1.68 0.15} {nowb encb cc} {nowb encb VDDA}}
+    {{nfet 1.68 0.15} {pfet 1.68 0.15} {late cc VSSA} {late encb VDDA}}
+    {{nfet 0.84 0.15} {pfet 1.68 0.15} {encb enc VSSA} {encb enc VDDA}}
+    {{nlvt 1 0.15} {plvt 12 0.35} {enp rfar VREFP} {enpb rfar VREFP}}
+    {{nlvt 4 0.15} {plvt 6 0.35} {enn rfar VREFN} {ennb rfar VREFN}}
+    {{nlvt 1 0.15} {plvt 2 0.35} {enc rfar VCM} {encb rfar VCM}}
 }
 
-# tracks, trunks and port labels
-set labelled {}
-dict for {key span} $extent {
-    lassign [split $key ,] c net
-    lassign $span lo hi
-    set yt $track_y($c,$net)
-    if {[info exists trunk_x($net)]} {
-        set lo [expr {min($lo, $trunk_x($net))}]
-        set hi [expr {max($hi, $trunk_x($net))}]
-        via3 $trunk_x($net) $yt
-    }
-    set h [expr {$track_width / 2}]
-    # long enough for the least area of metal 3
-    if {$hi - $lo < 0.2} {set lo [expr {$lo - 0.1}]; set hi [expr {$hi + 0.1}]}
-    paint_rect m3 [expr {$lo - $h}] [expr {$yt - $h}] [expr {$hi + $h}] [expr {$yt + $h}]
-    if {[lsearch $ports $net] >= 0 && [lsearch $labelled $net] < 0} {
-        paint_rect m3 $lo [expr {$yt - $h}] [expr {$lo + 0.42}] [expr {$yt + $h}]
-        label $net c m3
-        port make [expr {[lsearch $ports $net] + 1}]
-        lappend labelled $net
-    }
-}
-foreach net $trunk_nets {
-    set ys {}
-    foreach c $net_channels($net) {lappend ys $track_y($c,$net)}
-    set ys [lsort -real $ys]
-    paint_rect m4 [expr {$trunk_x($net) - 0.21}] [expr {[lindex $ys 0] - 0.21}] \
-        [expr {$trunk_x($net) + 0.21}] [expr {[lindex $ys end] + 0.21}]
-}
-foreach net $ports {
-    if {[lsearch $labelled $net] < 0} {error "port $net has no track"}
+# S1's tracks, bottom up; where a column's n and p pins share an x, the n net lies lower
+set s1_rows {
+    {pa na nowb cc enc} {selpb enp VREFN} {selnb enn VCM} {selpd encb} {selnd rfar}
+    {late VREFP} enpb ennb {ca cb} SELP SELN
 }
 
-for {set c 0} {$c <= $nrows} {incr c} {puts "channel $c, bottom up: $channel_nets($c)"}
-foreach net $trunk_nets {puts "trunk $net at x = $trunk_x($net)"}
+# S2 to S4 in one row, n then p, {G D S}: gates down to the controls, both switched ends up to the
+# plate nets, the drain across its device. Each source on a plate net faces the spare gate pad of
+# its left neighbour, so that neighbour is chosen for its control.
+set sw_n {
+    {{nlvt 2 0.15} {S3ON SOUT SCP}}
+    {{nfet 0.42 0.15} {S3ON s3_enb VSSA}}
+    {{nlvt 1 0.15} {S4SVG rsum SVG}}
+    {{nlvt 2 0.42} {S4SVG SVG SVG}}
+    {{nlvt 1 0.15} {s4_tscp rsum SCP}}
+    {{nfet 0.42 0.15} {S4SVG s4_tscp VSSA}}
+    {{nlvt 1.5 0.15} {S2ON s2_mid SCP}}
+    {{nfet 0.42 0.15} {S2ON s2_enb VSSA}}
+    {{nlvt 1.5 0.15} {S2ON s2_mid SVG}}
+    {{nlvt 0.42 0.15} {s2_enb s2_mid VCM}}
+}
+set sw_p {
+    {{plvt 4 0.35} {s3_enb SOUT SCP}}
+    {{pfet 0.84 0.15} {S3ON s3_enb VDDA}}
+    {{plvt 2 0.35} {s4_tscp rsum SVG}}
+    {{plvt 2 0.35} {S4SVG rsum SCP}}
+    {{pfet 0.84 0.15} {S4SVG s4_tscp VDDA}}
+    {{plvt 3 0.35} {s2_enb s2_mid SCP}}
+    {{pfet 0.84 0.15} {S2ON s2_enb VDDA}}
+    {{plvt 3 0.35} {s2_enb s2_mid SVG}}
+    {{plvt 0.84 0.35} {S2ON s2_mid VCM}}
+}
+foreach group {sw_n sw_p} {
+    set $group [lmap d [set $group] {list [flipped [mos_cell {*}[lindex $d 0] 1 0]] [lindex $d 1]}]
+}
+set s1_columns [lmap c $s1_columns {
+    lassign $c n p gn gp
+    list [mos_cell {*}$n 1 0] [flipped [mos_cell {*}$p 1 0]] $gn $gp
+}]
+
+load cdc_intcore -silent
+
+# row A: the sinks in cells of at most three units between taps, XM7 under the Miller capacitor
+set sinks {xm7a xm7b xm7c xm7d xmta xmtb xmb xm8}
+set taps_a [lay 1.27 [expr {0.47 + $margin}] [list xm7a $sink2 | - xm7b $sink3 | - xm7c $sink3 | - xm7d $sink3 | - \
+    xmta $sink3 | - xmtb $sink3 | - xmb $sink xm8 $sink_half]]
+set ring_a [ring p $sinks]
+strips p $ring_a $taps_a
+foreach i $sinks {strap $i $ring_a}
+
+# channel AB: RF over the ring, then the tracks
+put xrf $rf [expr {[px xmb G l] - 40.0}] [expr {[lindex $ring_a 3] + 0.6}] c
+set top_ab [tracks ab [expr {[top xrf] + 0.7}] {bg IBIAS pc SOUT tail VSSA}]
+
+# row B: the Miller capacitor with RZ over it, the input pair ABBA between dummies, XM11
+set y_b [expr {$top_ab + 0.21 + 0.6}]
+put xcc $miller 0 $y_b
+put xrz $rz 34.0 [expr {[top xcc] + 0.3}] c
+set taps [lay [expr {71.4 + 0.47 + $margin}] [expr {$y_b + 0.47 + $margin}] [list pd1 $pair_dummy | - pa1 $pair | - \
+    pb1 $pair | - pb2 $pair | - pa2 $pair | - pd2 $pair_dummy xm11 $bias_diode]]
+set ring_pair [ring p {pd1 pa1 pb1 pb2 pa2 pd2 xm11}]
+strips p $ring_pair $taps
+foreach i {pd1 pd2} {strap $i $ring_pair}
+
+# S1 beside the pair: n row, its channel, p row; controls and references leave at the right edge
+set s1_yn [expr {$y_b + 0.47 + $margin}]
+set y [expr {$s1_yn + [tcl::mathfunc::max {*}[lmap c $s1_columns {height [lindex $c 0]}]] + $margin + 0.47 + 0.6}]
+set s1_yp [expr {[tracks s1 $y $s1_rows] + 0.6 + 0.47 + $margin}]
+set x [expr {[lindex $ring_pair 2] + 1.8 + 0.47 + $margin}]
+set k 0
+foreach c $s1_columns {
+    lassign $c n p
+    set w [expr {max([width $n], [width $p])}]
+    put s1n$k $n [expr {$x + $w / 2}] $s1_yn c
+    put s1p$k $p [expr {$x + $w / 2}] $s1_yp c
+    set x [expr {$x + $w + 0.4}]
+    incr k
+}
+set ring_s1n [ring p [lmap i [array names pin s1n*.box] {file rootname $i}]]
+set ring_s1p [ring n [lmap i [array names pin s1p*.box] {file rootname $i}]]
+set k 0
+foreach c $s1_columns {
+    lassign $c n p gn gp
+    set xd [px s1n$k D]
+    set xl [expr {[px s1n$k S r] + 0.445}]
+    foreach side {n p} nets [list $gn $gp] body {VSSA VDDA} ringbox [list $ring_s1n $ring_s1p] way {down up} {
+        lassign $nets g d s
+        hook s1 $g s1$side$k G l
+        link s1 $d $xd [py s1$side$k D]
+        if {$s eq $body} {strap s1$side$k $ringbox $way} else {lift s1 $s s1$side$k $xl}
+    }
+    incr k
+}
+
+# row C, gates down: XM6 over the Miller capacitor, the mirror ABBA between dummies, XM9 and XM10;
+# the cascodes in a ring of their own over the pair
+set y_c [expr {max([lindex $ring_pair 3], [top xrz], [lindex $ring_s1p 3]) + 0.6 + 0.21}]
+set top_bc [tracks bc $y_c {VSSA SVG VCM cz s1 s2 vc SOUT pc d2 d1 VDDA}]
+set y [expr {$top_bc + 0.21 + 0.6 + 0.2 + 0.47 + $margin}]
+set taps [lay 1.27 $y [list xm6 $stage md1 $mirror_dummy | - ma1 $mirror | - mb1 $mirror | - mb2 $mirror | - \
+    ma2 $mirror | - md2 $mirror_dummy xm9 $bias_pmos xm10 $bias_pmos]]
+set ring_mirror [ring n {xm6 md1 ma1 mb1 mb2 ma2 md2 xm9 xm10}]
+strips n $ring_mirror $taps
+foreach i {xm6 md1 ma1 mb1 mb2 ma2 md2 xm9 xm10} {strap $i $ring_mirror up}
+lay [expr {[lindex $ring_mirror 2] + 0.2 + 1.0 + 0.47 + $margin}] $y [list xmc1 $cascode xmc2 $cascode]
+set ring_cascode [ring p {xmc1 xmc2}]
+
+# R on its own ring along the top, mirrored so that both ends lie at the right, over S2 to S4;
+# its dummies are strapped to the ring
+set y_r [expr {max([lindex $ring_mirror 3] + 0.2, [lindex $ring_cascode 3]) + 1.0 + 0.47 + $margin}]
+lassign $cell_bbox($rint) x1 y1 x2 y2
+set rx [ongrid [expr {1.27 - $x1}]]
+set ry [ongrid [expr {$y_r - $y1}]]
+box values 0 0 0 0
+getcell $rint h child 0 0 parent ${rx}um ${ry}um
+set pin(xr.box) [list [expr {$rx + $x1}] [expr {$ry + $y1}] [expr {$rx + $x2}] [expr {$ry + $y2}]]
+set ring_r [ring p xr]
+foreach x {-55 0 55} {
+    paint_rect m1 [expr {$rx + $x}] [expr {$ry + 8.6}] [expr {$rx + $x + 2}] [expr {[lindex $ring_r 3] - 0.3}]
+    paint_rect m1 [expr {$rx + $x}] [expr {[lindex $ring_r 1] + 0.3}] [expr {$rx + $x + 2}] [expr {$ry - 8.6}]
+}
+
+# S2 to S4 under R's ends: plate nets above the row, controls below it
+set y_sig [expr {[lindex $ring_r 1] - 0.6 - 0.21 - 5 * $pitch}]
+tracks sig $y_sig {SVG VCM SOUT SCP s2_mid rsum}
+set cells_top [expr {$y_sig - 0.21 - 0.6 - 0.47 - $margin}]
+set climb [expr {[lindex $ring_cascode 2] + 0.8}]
+set x [expr {$climb + 2.6 + 0.47 + $margin}]
+set k 0
+foreach group {sw_n sw_p} kind {p n} {
+    set insts {}
+    foreach device [set $group] {
+        lassign $device cell nets
+        if {[lindex $nets 2] eq "SCP" && $insts ne {}} {set x [expr {$x + 1.2}]}
+        put sw$k $cell $x [expr {$cells_top - [height $cell]}]
+        lappend insts sw$k
+        set x [expr {[lindex $pin(sw$k.box) 2] + 0.4}]
+        incr k
+    }
+    set ring_$group [ring $kind $insts]
+    set x [expr {[lindex [set ring_$group] 2] + 0.6 + 0.2 + 0.47 + $margin}]
+}
+set edge [expr {max([lindex $ring_a 2] + 0.3, [lindex $ring_sw_p 2] + 2.8)}]
+tracks ctl [expr {min([lindex $ring_sw_n 1], [lindex $ring_sw_p 1] - 0.2) - 0.6 - 0.21 - 5 * $pitch}] \
+    {S3ON s3_enb S2ON s2_enb S4SVG s4_tscp}
+set k 0
+foreach device [concat $sw_n $sw_p] {
+    lassign [lindex $device 1] g d s
+    hook ctl $g sw$k G l
+    if {$s in {VSSA VDDA}} {
+        hook ctl $d sw$k D
+        strap sw$k [expr {$s eq "VSSA" ? $ring_sw_n : $ring_sw_p}] up
+    } else {
+        hook sig $d sw$k D r
+        hook sig $s sw$k S l
+    }
+    incr k
+}
+
+# channel AB
+foreach i {xm7a xm7b xm7c xm7d xmta xmtb xm8} {hook ab bg $i G l}
+foreach i {xm7a xm7b xm7c xm7d} {hook ab SOUT $i D}
+foreach i {xmta xmtb} {hook ab tail $i D}
+foreach i {pa1 pb1 pb2 pa2 xm11} {hook ab tail $i S}
+hook ab bg xrf B
+hook ab IBIAS xrf T
+hook ab IBIAS xmb G l
+hook ab IBIAS xmb D
+hook ab pc xm8 D
+foreach x [lrange $taps_a 0 2] {ring_link ab VSSA $ring_a $x top}
+ring_link ab VSSA $ring_pair 73.2 bottom
+ring_link ab VSSA $ring_s1n [expr {[lindex $ring_s1n 0] + 0.5}] bottom
+riser pc [expr {[lindex $ring_pair 2] + 0.9}] ab bc
+riser SOUT 70.4 ab bc
+
+# channel BC
+foreach i {pa1 pa2} {hook bc SVG $i G l; hook bc s1 $i D}
+foreach i {pb1 pb2} {hook bc VCM $i G l; hook bc s2 $i D}
+hook bc vc xm11 G l
+hook bc vc xm11 D
+hook bc SOUT xcc B c 0
+hook bc SOUT xcc B c 1
+hook bc cz xcc T
+hook bc cz xrz T
+hook bc d2 xrz B
+hook bc d2 xm6 G l
+hook bc SOUT xm6 D
+foreach i {ma1 mb1 mb2 ma2} {hook bc d1 $i G l}
+foreach i {ma1 ma2} {hook bc d1 $i D}
+foreach i {mb1 mb2} {hook bc d2 $i D}
+hook bc pc xm9 G l
+hook bc pc xm9 D
+hook bc pc xm10 G l
+hook bc vc xm10 D
+foreach i {xmc1 xmc2} {hook bc vc $i G l}
+hook bc s1 xmc1 D
+hook bc s2 xmc2 D
+lift bc d1 xmc1
+lift bc d2 xmc2
+ring_link bc VSSA $ring_pair 73.2 top
+ring_link bc VSSA $ring_cascode [expr {[lindex $ring_cascode 2] - 0.5}] bottom
+ring_link bc VDDA $ring_mirror 10.0 bottom
+ring_link bc VDDA $ring_s1p [expr {[lindex $ring_s1p 2] - 0.5}] top
+ring_link bc VDDA $ring_sw_p [expr {[lindex $ring_sw_p 2] - 0.5}] bottom
+
+# up to S2 to S4 beside the cascodes, SOUT outermost so that no riser crosses another net
+riser SOUT $climb bc sig
+riser VCM [expr {$climb + 0.8}] bc sig
+riser SVG [expr {$climb + 1.6}] bc sig
+
+# R's ends, the far one along the right edge to S1, and the supplies across channel CD
+set rend [expr {$rx + 63.5}]
+set track(rr,rfar) [ongrid [expr {$ry + 7.885}]]
+link rr rfar $rend $track(rr,rfar)
+link sig rsum $rend [expr {$ry - 7.885}]
+riser rfar [expr {$edge - 1.6}] rr s1
+riser VCM [expr {$edge - 0.8}] s1 sig
+tie [expr {[lindex $ring_cascode 0] + 1.0}] [expr {[lindex $ring_cascode 3] - 0.235}] [expr {[lindex $ring_r 1] + 0.235}]
+tie [expr {[lindex $ring_sw_n 0] + 0.235}] [expr {[lindex $ring_sw_n 3] - 0.235}] [expr {[lindex $ring_r 1] + 0.235}]
+
+# ports at the right edge, all in m3, in the subcircuit's order
+set index 1
+foreach {net chan} {VDDA bc VSSA ab VCM s1 VREFP s1 VREFN s1 SVG sig SCP sig SOUT sig IBIAS ab
+        SELP s1 SELN s1 S2ON ctl S3ON ctl S4SVG ctl} {
+    lappend reach($chan,$net) $edge
+    set y $track($chan,$net)
+    box values [ongrid [expr {$edge - 0.42}]]um [ongrid [expr {$y - 0.21}]]um [ongrid $edge]um [ongrid [expr {$y + 0.21}]]um
+    label $net e m3
+    port make $index
+    incr index
+}
+
+# tracks over the extent of their links, none shorter than the least area of m3
+foreach key [array names reach] {
+    set xs [lsort -real $reach($key)]
+    set lo [lindex $xs 0]
+    set hi [expr {max([lindex $xs end], $lo + 0.2)}]
+    set y $track($key)
+    paint_rect m3 [expr {$lo - 0.21}] [expr {$y - 0.21}] [expr {min($hi + 0.21, $edge)}] [expr {$y + 0.21}]
+}
+
 select top cell
 puts "cdc_intcore bbox (um): [lmap v [box values] {expr {$v * 0.005}}]"
 save cdc_intcore
-gds write cdc_intcore.gds
+gds write ../cdc_intcore.gds
 quit -noprompt

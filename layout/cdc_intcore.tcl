@@ -74,6 +74,11 @@ proc hook {chan net inst term {where c} {index 0}} {
     link $chan $net [px $inst $term $where $index] [py $inst $term $index] [lindex $pin($inst.$term) $index 3]
 }
 
+# groups of pins, {net instances terminal} each
+proc hooks {chan list} {
+    foreach {net insts term} $list {foreach i $insts {hook $chan $net $i $term}}
+}
+
 # source carried across its own device to the gate side, from a via beside its bar
 proc lift {chan net inst {x ""}} {
     set xs [px $inst S r]
@@ -359,15 +364,11 @@ foreach device [concat $sw_n $sw_p] {
 }
 
 # channel AB
-foreach i {xm7a xm7b xm7c xm7d xmta xmtb xm8} {hook ab bg $i G l}
-foreach i {xm7a xm7b xm7c xm7d} {hook ab SOUT $i D}
-foreach i {xmta xmtb} {hook ab tail $i D}
-foreach i {pa1 pb1 pb2 pa2 xm11} {hook ab tail $i S}
-hook ab bg xrf B
-hook ab IBIAS xrf T
-hook ab IBIAS xmb G l
-hook ab IBIAS xmb D
-hook ab pc xm8 D
+hooks ab {
+    bg {xm7a xm7b xm7c xm7d xmta xmtb xm8} G  bg xrf B
+    SOUT {xm7a xm7b xm7c xm7d} D  tail {xmta xmtb} D  tail {pa1 pb1 pb2 pa2 xm11} S
+    IBIAS xrf T  IBIAS xmb G  IBIAS xmb D  pc xm8 D
+}
 foreach x [lrange $taps_a 0 2] {ring_link ab VSSA $ring_a $x top}
 ring_link ab VSSA $ring_pair 73.2 bottom
 ring_link ab VSSA $ring_s1n [expr {[lindex $ring_s1n 0] + 0.5}] bottom
@@ -375,27 +376,13 @@ riser pc [expr {[lindex $ring_pair 2] + 0.9}] ab bc
 riser SOUT 70.4 ab bc
 
 # channel BC
-foreach i {pa1 pa2} {hook bc SVG $i G l; hook bc s1 $i D}
-foreach i {pb1 pb2} {hook bc VCM $i G l; hook bc s2 $i D}
-hook bc vc xm11 G l
-hook bc vc xm11 D
-hook bc SOUT xcc B c 0
+hooks bc {
+    SVG {pa1 pa2} G  s1 {pa1 pa2} D  VCM {pb1 pb2} G  s2 {pb1 pb2} D  vc xm11 G  vc xm11 D
+    cz xcc T  cz xrz T  d2 xrz B  d2 xm6 G  SOUT xm6 D  d1 {ma1 mb1 mb2 ma2} G  d1 {ma1 ma2} D
+    d2 {mb1 mb2} D  pc xm9 G  pc xm9 D  pc xm10 G  vc xm10 D  vc {xmc1 xmc2} G  s1 xmc1 D  s2 xmc2 D
+}
 hook bc SOUT xcc B c 1
-hook bc cz xcc T
-hook bc cz xrz T
-hook bc d2 xrz B
-hook bc d2 xm6 G l
-hook bc SOUT xm6 D
-foreach i {ma1 mb1 mb2 ma2} {hook bc d1 $i G l}
-foreach i {ma1 ma2} {hook bc d1 $i D}
-foreach i {mb1 mb2} {hook bc d2 $i D}
-hook bc pc xm9 G l
-hook bc pc xm9 D
-hook bc pc xm10 G l
-hook bc vc xm10 D
-foreach i {xmc1 xmc2} {hook bc vc $i G l}
-hook bc s1 xmc1 D
-hook bc s2 xmc2 D
+hook bc SOUT xcc B c 0
 lift bc d1 xmc1
 lift bc d2 xmc2
 ring_link bc VSSA $ring_pair 73.2 top

@@ -633,7 +633,10 @@ other figures come from ``signoff run signoff/cdc_intcore.toml``, for the first 
 its own commit. This layout passes DRC, LVS, extraction, the phase margin row and the planted LVS
 fault there. Its phase margin is at least 75.5, 71.0 and 74.6 degrees at tt, ss_cold and ff_hot
 (``signoff sim signoff/cdc_intcore.toml stability --corner C``, extracted). On a copy with the
-planted fault that bypasses the Miller resistor, the same bench at tt gives 25.5 degrees. The demo conversion at tt gives code 51,
+planted fault that bypasses the Miller resistor, the same bench at tt gives 25.5 degrees. The model
+bench at tt gives errors after trim from -1 to +1.25 LSB, and from -10 to +9.09 LSB on a copy with
+the planted fault in S4's dummy (``signoff sim signoff/impcdc.toml model --corner tt``, extracted
+core). The demo conversion at tt gives code 51,
 fractional code 56.849, 14.056 us and ERR low (``signoff sim signoff/impcdc.toml demo --corner tt
 --samples 0``, extracted core).
 

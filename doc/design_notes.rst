@@ -636,9 +636,8 @@ fault there. Its phase margin is at least 75.5, 71.0 and 74.6 degrees at tt, ss_
 planted fault that bypasses the Miller resistor, the same bench at tt gives 25.5 degrees. The model
 bench at tt gives errors after trim from -1 to +1.25 LSB, and from -10 to +9.09 LSB on a copy with
 the planted fault in S4's dummy (``signoff sim signoff/impcdc.toml model --corner tt``, extracted
-core). The demo conversion at tt gives code 51,
-fractional code 56.849, 14.056 us and ERR low (``signoff sim signoff/impcdc.toml demo --corner tt
---samples 0``, extracted core).
+core). The demo conversion at tt gives code 51, fractional code 56.849, 14.056 us and ERR low
+(``signoff sim signoff/impcdc.toml demo --corner tt --samples 0``, extracted core).
 
 The coupling capacitors between the switch controls and the plate nets, in fF, read from the
 netlist of ``signoff extract signoff/cdc_intcore.toml`` on both layouts, are below. No control of

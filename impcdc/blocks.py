@@ -309,8 +309,9 @@ AUTOZERO_RUN = 0.6e-6
 
 # The front end as in the fine autozero, with the logic's pins driven from the bench. After the
 # reset, S1 takes a reference just long enough to leave SOUT 1 mV below the comparator's threshold,
-# R settles for eight clocks, and FINE and DBLEN rise: each 64 MHz pulse then evaluates the comparator
-# and puts VREFN on R for its width. FINE stays high, and the waveform gives the staircase's step and
+# R settles for eight clocks, and FINE rises: each 64 MHz pulse then evaluates the comparator and puts
+# VREFN on R for its width. DBLEN rises with the end of the reset, as in the logic's WAKE, because the
+# first evaluations after it can read high at any input. FINE stays high, and the waveform gives the staircase's step and
 # how long after SOUT crosses the threshold the first evaluation reads high. The latch resolves in
 # the 3 ns pulse only at 0.1 ns steps.
 AUTOZERO = """vdda vdda 0 {{vdd}}
@@ -321,7 +322,7 @@ cpclk clk 0 1p
 vrefp refp 0 {refp}
 vrefn refn 0 {refn}
 vfine fine 0 pwl(0 0 {fine:.6g} 0 {fine_edge:.6g} {{vdd}})
-vdblen dblen 0 pwl(0 0 {fine:.6g} 0 {fine_edge:.6g} {{vdd}})
+vdblen dblen 0 pwl(0 0 {start:.6g} 0 {start_edge:.6g} {{vdd}})
 vs2 s2on 0 {{vdd}}
 vs3 s3on 0 pwl(0 {{vdd}} {start:.6g} {{vdd}} {start_edge:.6g} 0)
 vs4 s4svg 0 0

@@ -117,9 +117,11 @@ def body(setup, name):
     # ngspice caps its internal step at the print step unless told otherwise; 4 ns ran fastest here.
     # Device bypass is left off: it ran 30% faster but made the ramps' slopes wander by 10%.
     # A single conversion stops once its result is recorded; the stop time is only a time-out.
-    # KLU cut a 302 s reading at tt to 264 s with the same code and a fractional code 0.0006 count apart
+    # KLU cut a 302 s reading at tt to 264 s with the same code and a fractional code 0.0006 count apart.
+    # A reltol of 3e-3 takes a third of the time points; the breakpoints of the clock and of the
+    # logic's events still set the steps at every edge (design notes, simulation time of a conversion).
     lines += [
-        ".options klu",
+        ".options klu reltol=3e-3",
         "",
         ".control",
         "set wr_singlescale",

@@ -217,7 +217,7 @@ set sw_n {
     {{nlvt 2 0.15} {S3ON SOUT SCP}}
     {{nfet 0.42 0.15} {S3ON s3_enb VSSA}}
     {{nlvt 1 0.15} {S4SVG rsum SVG}}
-    {{nlvt 2 0.42} {S4SVG SVG SVG}}
+    {{nlvt 1 0.42} {S4SVG SVG SVG}}
     {{nlvt 1 0.15} {s4_tscp rsum SCP}}
     {{nfet 0.42 0.15} {S4SVG s4_tscp VSSA}}
     {{nlvt 1.5 0.15} {S2ON s2_mid SCP}}
@@ -231,9 +231,9 @@ set sw_p {
     {{plvt 2 0.35} {s4_tscp rsum SVG}}
     {{plvt 2 0.35} {S4SVG rsum SCP}}
     {{pfet 0.84 0.15} {S4SVG s4_tscp VDDA}}
-    {{plvt 3 0.35} {s2_enb s2_mid SCP}}
+    {{plvt 1.5 0.35} {s2_enb s2_mid SCP}}
     {{pfet 0.84 0.15} {S2ON s2_enb VDDA}}
-    {{plvt 3 0.35} {s2_enb s2_mid SVG}}
+    {{plvt 1.5 0.35} {s2_enb s2_mid SVG}}
     {{plvt 0.84 0.35} {S2ON s2_mid VCM}}
 }
 foreach group {sw_n sw_p} {

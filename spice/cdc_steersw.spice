@@ -11,8 +11,8 @@ XSVN R TOSVG SVG VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=
 XSVP R tscp SVG VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Dummy with both ends on SVG. Its channel forms as TOSVG rises and draws a charge from SVG that
-* grows with the supply, against the charge that the change from T1 to T2 leaves there, which falls
-* with it (7 fC per volt on the extracted core).
-XDUM SVG TOSVG SVG VSSA sky130_fd_pr__nfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* grows with the supply, against the charge that S2's opening leaves there, which changes the other way
+* with it. Twice this area overshot about as far as no dummy fell short (design notes).
+XDUM SVG TOSVG SVG VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=0.42 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends

@@ -416,7 +416,7 @@ class Blocks:
     comparator_offset: float   # preamp's offset at the threshold, SOUT - VCM (V)
     comparator_lag: float      # preamp and input filter lag (s)
     eval_after_edge: float     # latch evaluation after each clock edge (s)
-    fine_latency: float        # from SOUT's crossing of the threshold on the fine staircase to the evaluation that reads high (s)
+    fine_shift: float          # the comparator's threshold on the fine staircase less its static one, beyond its lag (V)
     fine_on_time: float        # charge of one fine autozero pulse over the T2 current (s)
 
 
@@ -468,7 +468,9 @@ def parameters(logs, temp, vdd, autozero):
     leak_svg, leak_scp, leak_t1 = _needed(ngspice.values(logs["switches"]), ["leak_svg", "leak_scp", "leak_t1"], "switches")
     step_mid, step_end = _needed(ngspice.values(logs["transition"]), ["step_mid", "step_end"], "transition")
     offset, lag, eval_after_edge = _needed(ngspice.values(logs["comparator"]), ["comparator_offset", "comparator_lag", "eval_after_edge"], "comparator")
+    # the staircase's latency beyond the preamp's lag is a shift of the threshold at the staircase's slope
     fine_latency, fine_on_time = autozero
+    fine_shift = (fine_latency - lag) * fine_on_time * i2 / AUTOZERO_C1 / (CLOCK_PERIOD / 2)
     unity, c_svg = summing_node(loop_mid, loop_end, c_scp, 2 * math.pi * 100e3)
 
     # SOUT steps by -Qsvg/Cf - Qscp/C1 at each of the two sensor states, Cf = C1 C2/(C1 + C2 + Cscp)
@@ -479,7 +481,7 @@ def parameters(logs, temp, vdd, autozero):
     inject_svg = -(step_mid / c1_end - step_end / c1_mid) / determinant
     inject_scp = -(step_end / series_mid - step_mid / series_end) / determinant
     return Blocks(temp, vdd, vos, i1, i2, a0, unity, c_svg, c_scp, r_delay, t1_extra, leak_t1, leak_svg, leak_scp,
-                  inject_svg, inject_scp, offset, lag, eval_after_edge, fine_latency, fine_on_time)
+                  inject_svg, inject_scp, offset, lag, eval_after_edge, fine_shift, fine_on_time)
 
 
 def jobs(temp, vdd, prefix):

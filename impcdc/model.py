@@ -77,18 +77,18 @@ def autozero_level(blocks, sensor, i_fine, rng, noise):
 
     Each 64 MHz pulse puts VREFN on R for its charge time, and R's delay smooths the steps into a
     ramp. SOUT follows the charge through the integrator's lag with C1 as feedback (S2 is closed, so
-    Cg hangs on the summing node), and evaluation k reads high once SOUT crossed the threshold the
-    comparator's staircase latency before it. The first evaluation that reads high ends the phase,
-    and FINE drops two half clocks later, so two more pulses land.
+    Cg hangs on the summing node), and the comparator sees SOUT through its own lag against its
+    threshold on a slow ramp. The first evaluation that reads high ends the phase, and FINE drops two
+    half clocks later, so two more pulses land.
     """
     step = i_fine * blocks.fine_on_time / sensor.c1
-    threshold = blocks.comparator_offset
+    threshold = blocks.comparator_offset + blocks.fine_shift
     integrator = (1 + (blocks.c_svg + blocks.c_scp + sensor.cg) / sensor.c1) / blocks.unity
-    latency = blocks.r_delay + integrator + blocks.fine_latency
+    latency = blocks.r_delay + integrator + blocks.comparator_lag
     lead = math.ceil(latency / HALF_CLOCK) + 4
     start = threshold - step * (lead + rng.random())
     for k in range(lead + 64):
-        seen = start + step * max(0.0, k * HALF_CLOCK - latency) / HALF_CLOCK
+        seen = start + step * max(0.0, k * HALF_CLOCK + blocks.eval_after_edge - latency) / HALF_CLOCK
         if seen + rng.gauss(0.0, noise.comparator_lsb * noise.lsb_volts) >= threshold:
             return start + step * (k + 2)
     raise ValueError("the fine autozero never reached the comparator's threshold")
@@ -129,8 +129,9 @@ def convert(blocks, sensor, trim_gain, trim_offset, rng, noise=Noise()):
     fraction = preset - crossing / HALF_CLOCK
 
     # evaluation k starts eval_after_edge after the k-th half-clock edge of T2 and sees SOUT through
-    # the comparator's lag; N2 is the first that reads high
-    threshold = blocks.comparator_offset
+    # the comparator's lag, against the same threshold as in the fine autozero; N2 is the first that
+    # reads high
+    threshold = blocks.comparator_offset + blocks.fine_shift
     seen_at = delay + blocks.comparator_lag + (threshold - level) / slope
     first = max(0, math.ceil((seen_at - blocks.eval_after_edge) / HALF_CLOCK) - 4)
     n2 = logic.N2_MAX

@@ -11,7 +11,7 @@ CURRENT = 0.25 / 2.5e6
 
 IDEAL = blocks.Blocks(temp=27, vdd=1.8, vos=0.0, i1=CURRENT, i2=CURRENT, a0=1e12, unity=1e18, c_svg=0.0, c_scp=0.0, r_delay=0.0,
                       t1_extra=0.0, leak_t1=0.0, leak_svg=0.0, leak_scp=0.0, inject_svg=0.0, inject_scp=0.0, comparator_offset=0.0,
-                      comparator_lag=0.0, eval_after_edge=0.0, fine_latency=0.0, fine_on_time=1e-15)
+                      comparator_lag=0.0, eval_after_edge=0.0, fine_shift=0.0, fine_on_time=1e-15)
 
 
 def fraction(parameters, sensor, trim_gain=NOMINAL_GAIN, trim_offset=0):
@@ -126,6 +126,8 @@ def test_parameters_from_logs():
     # two loop gains at 100 kHz give wu and the summing node's capacitance, with the plate's apart
     omega = 2 * 3.141592653589793 * 100e3
     assert parameters.c_scp == 2e-14 and parameters.t1_extra == 7e-9
+    # 11 ns less than the preamp's lag on a staircase of i2 * 3.3 ns / 4.2 pF a half clock
+    assert parameters.fine_shift == pytest.approx(-11e-9 * 9.96e-8 * 3.3e-9 / 4.2e-12 / 15.625e-9, rel=1e-9)
     for gain, kx in ((60.0, 0.0), (50.0, 0.5)):
         c1, c2 = blocks.feedback_pair(kx)
         assert parameters.unity / blocks.inverse_feedback(c1, c2, parameters.c_scp, parameters.c_svg) / omega == pytest.approx(gain, rel=1e-9)

@@ -26,15 +26,21 @@ $(RTL_BUILD)/cdc_ctrl.syn.v: rtl/cdc_ctrl.sv scripts/cdc_ctrl_synth.tcl
 	@mkdir -p $(@D)
 	yosys -q -l $(RTL_BUILD)/cdc_ctrl_synth.log -c scripts/cdc_ctrl_synth.tcl
 
-# integrator core layout; magic exits 0 on a script error, so the GDS is the test
+# integrator core and comparator layouts; magic exits 0 on a script error, so the GDS is the test
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/cdc_intcore.gds
+layout: build/layout/cdc_intcore.gds build/layout/cdc_comp.gds
 
 build/layout/cdc_intcore.gds: layout/cdc_intcore.tcl
 	@mkdir -p build
 	$(MAGIC) layout/cdc_intcore.tcl < /dev/null > build/layout.log 2>&1
 	@test -s $@ || { tail -5 build/layout.log; exit 1; }
+
+build/layout/cdc_comp.gds: layout/cdc_comp.tcl layout/devices.tcl
+	@mkdir -p build
+	rm -f $@
+	$(MAGIC) layout/cdc_comp.tcl < /dev/null > build/layout_comp.log 2>&1
+	@test -s $@ || { tail -5 build/layout_comp.log; exit 1; }
 
 # picture of the core layout for the documents
 PYTHON_EXE ?= python3

@@ -16,6 +16,10 @@ SETTLE = 10 * CLOCK_PERIOD
 BAND = "dec 50 10 1g"
 LOW, HIGH = 100.0, 1e9
 
+# the blocks' schematics, for those that signoff does not hand over
+BLOCKS = ["spice/cdc_bias.spice", "spice/cdc_ota.spice", "spice/cdc_rint.spice", "spice/cdc_refsw.spice", "spice/cdc_tsw.spice",
+          "spice/cdc_rstsw.spice", "spice/cdc_steersw.spice", "spice/cdc_intcore.spice", "spice/cdc_comp.spice"]
+
 REFERENCES = """vdda vdda 0 {vdd}
 vcms vcms 0 0.9
 rcm vcms vcm 1k
@@ -66,7 +70,7 @@ write front.raw all
 
 
 def integrate_resistor():
-    ngspice.run("resistor", ngspice.deck("r current noise", RESISTOR))
+    ngspice.run("resistor", ngspice.deck("r current noise", RESISTOR, ["spice/cdc_rint.spice"]))
     spectrum = rawfile.read(ngspice.work_folder() / "resistor" / "resistor.raw")
     current = spectrum["onoise_spectrum"]
     if not current.max() > 0:
@@ -92,16 +96,25 @@ def resistor_marks():
     return marks
 
 
+def comparator_parts():
+    """The latch's and the doubler's marks, or none where the comparator is extracted and flat."""
+    comparator = re.search(r"(?ims)^\.subckt\s+cdc_comp\b.*?^\.ends", ngspice.environment_file("SIGNOFF_NETLIST").read_text())
+    if comparator and not re.search(r"(?im)^x\S*\s.*\bcdc_latch\s*$", comparator[0]):
+        return {}
+    return {"latch": [".xcomp.xlat."], "doubler": [".xcomp.xdbl."]}
+
+
 def main():
     frequency, current, windows = integrate_resistor()
     current_i2 = 0.25 / 2.5e6
     resistor_lsb = math.sqrt(noise.charge_variance(frequency, current, windows, LOW, HIGH)) / current_i2 / (CLOCK_PERIOD / 2)
 
-    ngspice.run("front", ngspice.deck("integrator and preamp noise", FRONT, ["spice/cdc_intcore.spice", "spice/cdc_comp.spice"]))
+    ngspice.run("front", ngspice.deck("integrator and preamp noise", FRONT, BLOCKS))
     spectra = rawfile.read(ngspice.work_folder() / "front" / "front.raw")
     # output noise is referred by the low-frequency gain, since the ramp at the comparator is slow
     gain = numpy.sqrt(spectra["onoise_spectrum"][0] / spectra["inoise_spectrum"][0])
-    groups = {"resistor": resistor_marks(), "latch": [".xcomp.xlat."], "doubler": [".xcomp.xdbl."], "preamp": [".xcomp."]}
+    split = comparator_parts()
+    groups = {"resistor": resistor_marks(), **split, "preamp": [".xcomp."]}
     names = {name for name in spectra if name.startswith("onoise") and name != "onoise_spectrum"}
 
     # a device's total, not its parts (m1.1overf, rbody_thermal)
@@ -118,7 +131,9 @@ def main():
     lsb_volts = slope * CLOCK_PERIOD / 2
     print(f"preamp_gain = {gain:.3f}")
     figures = {}
-    for name in ("integrator", "preamp", "latch", "doubler"):
+    if not split:
+        print("latch and doubler: not split from the preamp, since the extracted cdc_comp is flat; preamp_lsb is the whole comparator")
+    for name in ("integrator", "preamp", *split):
         variance = noise.twice_sampled_variance(spectra["frequency"], parts[name], separation, LOW, HIGH)
         figures[name] = math.sqrt(variance) / lsb_volts
         wider = noise.twice_sampled_variance(spectra["frequency"], parts[name], separation, LOW / 10, HIGH)

@@ -62,9 +62,4 @@ XMB1P PULSEB PULSEB0 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 a
 XMB2N PULSE PULSEB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMB2P PULSE PULSEB VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 
-* wire estimates
-CWG GATED VSSA 1f
-CWE EARLY VSSA 1f
-CWL LATE VSSA 1f
-CWP PULSE VSSA 3f
 .ends cdc_clkdbl

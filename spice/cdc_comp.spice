@@ -13,8 +13,4 @@ XPRE VDDA VSSA INPF INNF PREP PREN IBIAS cdc_preamp
 XLAT VDDA VSSA PREP PREN PULSE CMP CMPB cdc_latch
 XDBL VDDA VSSA CLK EN PULSE cdc_clkdbl
 
-* wire estimates
-CWPP PREP VSSA 2f
-CWPN PREN VSSA 2f
-CWCK PULSE VSSA 3f
 .ends cdc_comp

@@ -40,11 +40,4 @@ XMBN2 QBN1 Q VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436
 XMBP1 QB RSTB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMBP2 QB Q VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* wire estimates
-CWDP DRP VSSA 1f
-CWDN DRN VSSA 1f
-CWLP LATP VSSA 1f
-CWLN LATN VSSA 1f
-CWQ Q VSSA 2f
-CWQB QB VSSA 2f
 .ends cdc_latch

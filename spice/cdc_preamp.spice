@@ -17,10 +17,10 @@ XMFN VDDA INN SHN VSSA sky130_fd_pr__nfet_01v8_lvt w=40 l=1 ad=11.6 as=11.6 pd=8
 * tail reference leg, 2 uA
 * long l so that the tail copies the leg across its larger vds
 XMRN PBIAS IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8_lvt w=1 l=4 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMRP PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMRP PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * tail, 14 uA
-XMT TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=4 m=14 mult=14 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT TAIL PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=4 l=4 m=7 mult=7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, well tied to the common source
 * wide for weak inversion
@@ -39,10 +39,4 @@ XRN OUTN VSSA VSSA sky130_fd_pr__res_high_po w=0.35 l=270
 * bandwidth limit, about 2.2 MHz with the loads; it cuts the noise of the preamp and of the ota at ff_hot
 XCB OUTP OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* wire estimates
-CWSP SHP VSSA 2f
-CWSN SHN VSSA 2f
-CWT TAIL VSSA 2f
-CWOP OUTP VSSA 3f
-CWON OUTN VSSA 3f
 .ends cdc_preamp

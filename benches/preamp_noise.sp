@@ -1,4 +1,4 @@
-preamp input-referred noise at the comparator threshold
+comparator input-referred noise at the threshold: input filters and preamp
 
 * supply
 VDDA vdda 0 {vdd}
@@ -15,15 +15,15 @@ VDIF inpsrc vcm dc 0 ac 1
 RINP inpsrc inp 1k
 RINN vcm inn 1k
 
-XPRE vdda 0 inp inn outp outn ibias cdc_preamp
-
-* latch as load, held in reset on its own supply
-VLAT vlat 0 {vdd}
-XLAT vlat 0 outp outn 0 q qb cdc_latch
+* the comparator with its clock and enable low, so that the latch rests in reset as the preamp's load
+XDUT vdda 0 inp inn ibias 0 0 cmp pulse cdc_comp
+* the set-reset latch holds in reset, and its operating point would otherwise sit balanced with both
+* sides conducting
+.nodeset v(cmp)=0
 
 .control
 ac dec 20 1k 1g
-let gain = vm(outp, outn)
+let gain = vm(xdut.prep, xdut.pren)
 meas ac gain_low find gain at=1k
 let gain_3db = gain_low / sqrt(2)
 meas ac f3db when gain=gain_3db fall=1
@@ -33,7 +33,7 @@ print preamp_gain bw_mhz
 
 * output noise referred by the low-frequency gain, because the input-referred
 * spectrum rises above the preamp corner where the latch no longer sees it
-noise v(outp, outn) VDIF dec 20 10k 1g
+noise v(xdut.prep, xdut.pren) VDIF dec 20 10k 1g
 setplot noise2
 let noise_uv = onoise_total / ac1.preamp_gain * 1e6
 print noise_uv
@@ -42,7 +42,7 @@ let density_100k_nv = inoise_spectrum[20] * 1e9
 let density_1m_nv = inoise_spectrum[40] * 1e9
 print density_100k_nv density_1m_nv
 
-noise v(outp, outn) VDIF dec 20 1k 1g
+noise v(xdut.prep, xdut.pren) VDIF dec 20 1k 1g
 setplot noise4
 let noise_from_1k_uv = onoise_total / ac1.preamp_gain * 1e6
 print noise_from_1k_uv

@@ -237,7 +237,7 @@ print eval_after_edge pulse_width
 
 DECKS = {"core": CORE, "loop": LOOP, "resistor": RESISTOR, "switches": SWITCHES, "transition": TRANSITION, "comparator": COMPARATOR}
 PARENTS = ("spice/cdc_intcore.spice", "spice/cdc_comp.spice")
-CELLS = ["cdc_bias", "cdc_intcore", "cdc_ota", "cdc_rint", "cdc_tsw", "cdc_rstsw", "cdc_steersw", "cdc_preamp", "cdc_latch", "cdc_clkdbl",
+CELLS = ["cdc_bias", "cdc_intcore", "cdc_ota", "cdc_rint", "cdc_tsw", "cdc_rstsw", "cdc_steersw", "cdc_comp",
          "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2"]
 
 

@@ -595,3 +595,97 @@ on the extracted core gave a bend of -0.282 LSB (``signoff sim signoff/impcdc.to
 tt``, fractional codes -121.84, 5.89 and 133.34), against -0.725 LSB in the last CI run before these
 changes. The row transfer_bend is met there. The OTA's own lag, which the three attempts of the
 section on the bend worked on, is unchanged.
+
+Comparator layout
+-----------------
+
+The comparator is drawn by layout/cdc_comp.tcl (``make layout``) with its clock side along the bottom
+edge and its inputs along the top. From the bottom up lie the doubler's two delay resistors with their
+capacitors, the doubler's n and p rows, the latch's rows, a VSSA track, the preamp's loads, the row of
+sinks, and a band that holds the bandwidth capacitor, the input pair in its own well on TAIL, the tail
+mirror, the followers and the two input filters. CLK, EN, PULSE and CMP leave at the bottom edge, INP,
+INN and IBIAS at the top edge, and VDDA and VSSA run as trunks along the left edge. Every port is
+labelled on metal 4. PULSE never enters the latch, because the latch's clock inverter sits in the
+doubler's rows, and the preamp outputs reach the latch's input gates from above, on the far side of its
+p row and well strip, so the latch's clock and the doubler's nodes stay below that supply.
+
+==================  ==================================================================================
+Devices             Arrangement
+==================  ==================================================================================
+XMFP, XMFN          two units of w=20 each, ABBA, a tied dummy at each end
+XMPP, XMPN          two units of w=30 each, ABBA, a tied dummy at each end, in a well tied to TAIL
+sinks and bleeds    31 units of w=1 l=4 on one gate track, mirrored about the middle reference unit,
+                    the bleeds innermost, a tied dummy at each end
+XMT, XMRP           eight units of w=4 l=4, the reference unit among them
+XRP, XRN            side by side, a dummy on each side
+input filters       resistor over its capacitor, placed alike on either side of the followers
+latch               columns mirrored about the tail XMT, each half of the set-reset latch on its side
+==================  ==================================================================================
+
+The tail mirror was redrawn from units of w=2 to units of w=4 (XMRP one, XMT seven with mult=7), which
+keeps its widths and its ratio and saves eight instances. The extracted block holds 114 MOS instances,
+six of them tied dummies, where the schematic counts 112 by m. It measures 25,404 um2 with 824 fF of
+wiring, and passes DRC in KLayout and Magic and LVS with 84 devices and 9 ports (``signoff run
+signoff/cdc_comp.toml``, extracted). comparator_noise reads 0.135, 0.115 and 0.172 LSB at tt, ss_cold
+and ff_hot there, against 0.149, 0.126 and 0.193 LSB on the schematic (``signoff sim
+signoff/cdc_comp.toml noise --schematic`` at each corner). The extracted figure is lower because about
+75 fF of wiring on each preamp output takes the preamp's bandwidth from 2.17 to 1.76 MHz (preamp noise
+bench at tt, schematic and extracted). The noise bench cannot split the flat extracted comparator into
+preamp, latch and doubler, so preamp_lsb holds all three and the bench says so. On the schematic the
+latch and doubler read 0 LSB (``signoff sim signoff/impcdc.toml noise --corner tt`` before the
+comparator was drawn), since the latch rests in reset and the doubler is stopped.
+
+The comparator bench (``signoff sim signoff/impcdc.toml comparator --corner C``, extracted, and the
+same with ``--schematic``) gives:
+
+=================================  ===============  ===============  ===============
+Figure, extracted and schematic    tt               ss_cold          ff_hot
+=================================  ===============  ===============  ===============
+trip point rising, mV              6.22, 4.55       6.30, 5.36       4.61, 2.18
+trip point falling, mV             -4.96, -4.86     -5.82, -5.67     -1.79, -1.72
+delay from the clock edge, ns      5.18, 2.19       8.19, 2.92       4.00, 1.55
+pulse start, rising edge, ns       3.80, 1.67       5.52, 2.21       2.89, 1.30
+pulse width, rising edge, ns       5.12, 3.08       7.06, 4.07       4.00, 2.41
+pulse width, falling edge, ns      4.80, 3.01       5.97, 3.63       3.99, 2.50
+current with the doubler on, uA    58.0, 40.2       43.8, 28.4       78.4, 56.7
+=================================  ===============  ===============  ===============
+
+One conversion at tt (``signoff sim signoff/impcdc.toml demo --corner tt --samples 0``) gives code 51,
+fractional code 58.861 and 13.369 us with ERR low on the extracted core and comparator, against code 52,
+57.424 and 14.588 us with the comparator's schematic (the same bench on the converter's configuration
+before the comparator was drawn) and code 50, 55.874 and 14.025 us with ``--schematic``. The supply
+current is 203.8 uA (``signoff sim signoff/impcdc.toml current --corner tt``, extracted). The preamp
+headroom is 200.5 mV at tt and 156.3 mV at tt, -40 C and 1.62 V, the same as on the schematic
+(``signoff sim signoff/impcdc.toml preamp_headroom --corner tt``).
+
+The doubler's pulse is wider and later than on the schematic, and this is not fixed. The first layout
+ran every doubler net in one channel of 20 tracks between rings and gave a width of 5.81 ns, a start of
+4.80 ns and 64.3 uA at tt. Scratch copies of that run's deck with all of the doubler's wiring
+capacitors removed gave back 3.08 ns and 1.69 ns, and 48.8 uA, the rest being the latch's wiring. The
+delays are set by about 10 fF at each slow node through 80 and 155 kOhm, and the slow inverters (l of
+0.5 and 1 um) drive their outputs weakly, so a few femtofarads move the pulse by a nanosecond. In the
+same kind of scratch copy on a later layout, removing the 9.3 fF of LATE shortened the width by
+1.25 ns and removing the 5.8 fF of SLOW2 by 1.0 ns. The layout now shares track levels between nets
+that never share a column, replaces the rings of the doubler and latch by tap strips on their far
+sides, places each slow inverter beside the gates it drives, and starts each delay resistor under the
+gap beside its slow inverter, with its capacitor next to the resistor's end. That took the width to
+5.12 ns and the current to 58.0 uA. What is left is mostly the crossing of the channel between the n
+and p rows, which every inverter's input and output makes. A pulse near 3 ns on the drawn block needs
+the delays retuned against the extracted netlist, which is a change to the circuit.
+
+Other failures were met and fixed on the way:
+
+#. LVS left the latch's XMRP unconnected, because the script's first table gave the tail mirror's
+   reference unit the same name, and the second placement replaced the first one's record. Every name
+   in the script is now unique.
+#. KLayout's deck reported a VSSA via stack 0.8 um from a delay capacitor's bottom plate (capm.2b_a,
+   1.2 um). The rule holds for any metal 3, of the plate's own net too, and Magic's rules did not
+   report it. The stack now sits in the nearest gap of the n row that keeps 1.2 um.
+#. With a wider spacing of the pair's units, the pair's well on TAIL came 0.96 um from the mirror's well
+   on VDDA (nwell.2a, 1.27 um). The pair keeps 0.7 um between units.
+#. The preamp headroom bench read each device's vds and vdsat by name, and an extracted block renumbers
+   its devices. The bench now drives the comparator and reads vdsat from a replica of each signal-path
+   device set to the terminal voltages of the device it copies. On the schematic the replicas agree with
+   the devices' own readings within 0.25 mV (a scratch copy of the bench's deck). Its operating point
+   also left the set-reset latch balanced with both sides conducting, which added 29 uA to the supply
+   current that the bench prints, so a nodeset on CMP now starts it in reset.

@@ -54,7 +54,7 @@ set latch {
     {{XMQN2 nfet 0.84 0.15 QB   QN1  VSSA gR}      {XMQP2 pfet 0.84 0.15 QB   Q    VDDA gR}}
 }
 
-# preamp: sinks under their common gate, mirrored about the middle reference unit, the bleeds inside
+# preamp: sinks on a common gate, mirrored about the middle reference unit, the bleeds inside
 set half {SP SN R SP SN B SN SP B LN LP LN LP LN LP}
 array set sink {B IBIAS SP SHP SN SHN R PBIAS LP PREP LN PREN}
 set sinks [list {DSL nlvt 1 4 - - VSSA}]
@@ -74,9 +74,10 @@ set pair {
     {XMPN2 plvt 30 1 SHN PREP TAIL} {XMPP2 plvt 30 1 SHP PREN TAIL gR}
     {DPR plvt 30 1 - - TAIL}
 }
-# tail mirror, its reference unit in the middle
+
+# tail mirror, the reference unit fourth of eight
 set tail {}
-foreach unit {T T T R T T T T} {lappend tail [list XMT[incr count] plvt 4 4 PBIAS [expr {$unit eq "R" ? "PBIAS" : "TAIL"}] VDDA]}
+foreach unit {T1 T2 T3 R T4 T5 T6 T7} {lappend tail [list XM$unit plvt 4 4 PBIAS [expr {$unit eq "R" ? "PBIAS" : "TAIL"}] VDDA]}
 
 # track levels in each channel, bottom up; nets that never share a column share a level
 # the drivers of the delay resistors take the top two, which run on to the resistors' far ends

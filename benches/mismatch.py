@@ -15,9 +15,12 @@ CHECK_KX = -0.5
 AVERAGED = 64
 
 # Every condition runs the same decks, so each block keeps this sample's mismatch at all of them.
+# The switching decks run at 27 C and 1.8 V alone, to keep 20 samples within CI's time, and the
+# autozero deck not at all: in a mismatch sample each deck is another die, so its start cannot be
+# set from the comparator deck's threshold. The model bench holds both at every condition.
 seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 noise = blocks.noise(*TRIM)
-found = blocks.simulate([TRIM, *EXTREMES])
+found = blocks.simulate([TRIM, *EXTREMES], autozero=False, shared_dynamics=True)
 for parameters in found:
     print(f"# {parameters}")
 

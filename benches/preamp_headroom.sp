@@ -5,7 +5,7 @@ VDDA vdda 0 {vdd}
 VBIAS vbias 0 {vdd}
 Xbias vbias 0 iota ibias cdc_bias
 * the OTA's reference diode as the load of the bias's other output
-XMota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * inputs at 0.9 V through the bench source resistance
 VCM vcm 0 0.9

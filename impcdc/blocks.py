@@ -147,7 +147,7 @@ meas ac c_scp find plate at=100k
 # R into SCP) S1 takes VREFP for 0.3 us: the charge into SCP over the settled current, less the 0.3 us,
 # is how much longer T1's charge lasts than T1. In T2 (S2 open, R into SVG) S1 takes VREFN: R's delay
 # is the area between the settled current and its rise, divided by the settled current, from the
-# middle of the select's edge. This deck and the transition deck run at 0.1 ns steps and a reltol of
+# middle of the select's edge. This deck and the transition deck run at 0.2 ns steps and a reltol of
 # 1e-4, because the switches' charge came out up to twice too large at ngspice's defaults.
 RESISTOR_CASE = """.subckt rcase vdda sel s2 s4 svg scp
 xbias vdda 0 iota ipre cdc_bias
@@ -177,7 +177,7 @@ xt2 vdda seln s2lo s4hi svgn scpn ncase
 .options reltol=1e-4
 
 .control
-tran 0.1n 0.8u 0 0.1n
+tran 0.1n 0.8u 0 0.2n
 meas tran t1_settled find i(vscpp) at=390n
 meas tran t1_charge integ i(vscpp) from=100n to=0.8u
 let t1_extra = t1_charge/t1_settled - 300n
@@ -216,13 +216,11 @@ print leak_svg leak_scp leak_t1
 .endc
 """
 
-# The core with the sensor as in SETTLE, then S2 opening and S4 steering R to SVG as the logic does,
-# one clock apart through the drivers of cdc_afe, and no T2. The step of SOUT once the summing node
-# and R have settled holds the charge that the two switches leave on SVG (with R's summing end) and
-# on SCP, which two feedback capacitances tell apart.
-TRANSITION_CASE = """.subckt stepcase vdda sout vcm kx=0
-xbias vdda 0 iota ipre cdc_bias
-xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+# The core with the sensor as in SETTLE at Kx = 0, then S2 opening and S4 steering R to SVG as the
+# logic does, one clock apart through the drivers of cdc_afe, and no T2. Once the summing node and R
+# have settled, the OTA holds SVG, so the common plate's step gives the charge left on SVG (with R's
+# summing end), and SOUT's step then gives the charge left on SCP.
+TRANSITION = BIAS + """xmpre ipre ipre 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 """ + REFERENCES + """vselp selp 0 0
 vseln seln 0 0
 vs2 s2 0 pwl(0 {vdd} 300n {vdd} 300.5n 0)
@@ -232,28 +230,23 @@ xd2 s2 0 0 vdda vdda s2on sky130_fd_sc_hd__buf_2
 xd3 s3 0 0 vdda vdda s3on sky130_fd_sc_hd__buf_2
 xd4 s4 0 0 vdda vdda s4svg sky130_fd_sc_hd__buf_2
 xcore vdda 0 vcm vrefp vrefn svg scp sout iota selp seln s2on s3on s4svg cdc_intcore
-c1 sout scp {4p*(1+kx) + 0.2p}
-c2 scp svg {4p*(1-kx) + 0.2p}
+c1 sout scp 4.2p
+c2 scp svg 4.2p
 cpadout sout 0 1p
 cpadsvg svg 0 1p
-.ends stepcase
-"""
-
-TRANSITION = "vdd vdda 0 {vdd}\n" + TRANSITION_CASE + """xmid vdda mid_sout mid_vcm stepcase kx=0
-xend vdda end_sout end_vcm stepcase kx=0.5
 .options reltol=1e-4
 
 .control
-tran 0.1n 1.1u 0 0.1n
-let e_mid = v(mid_sout) - v(mid_vcm)
-let e_end = v(end_sout) - v(end_vcm)
-meas tran mid_before find e_mid at=290n
-meas tran mid_after find e_mid at=1.1u
-meas tran end_before find e_end at=290n
-meas tran end_after find e_end at=1.1u
-let step_mid = mid_after - mid_before
-let step_end = end_after - end_before
-print step_mid step_end
+tran 0.1n 1.1u 0 0.2n
+let e_sout = v(sout) - v(vcm)
+let e_scp = v(scp) - v(vcm)
+meas tran sout_before find e_sout at=290n
+meas tran sout_after find e_sout at=1.1u
+meas tran scp_before find e_scp at=290n
+meas tran scp_after find e_scp at=1.1u
+let step_sout = sout_after - sout_before
+let step_scp = scp_after - scp_before
+print step_sout step_scp
 .endc
 """
 
@@ -261,7 +254,7 @@ print step_mid step_end
 # The comparator at its threshold: the preamp's offset and its lag (with the input filter) from the
 # operating point and the low-frequency phase, then the 64 MHz pulse's timing from a short run.
 # Only the preamp's lag counts, since the logic takes evaluation k whenever the latch has decided it.
-COMPARATOR = BIAS + """xmota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=10 l=8 m=4 mult=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+COMPARATOR = BIAS + """xmota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 vclk clksrc 0 pulse(0 {vdd} 2n 0.5n 0.5n 15.125n 31.25n)
 rclk clksrc clkin 50
 xclkbuf clkin 0 0 vdig vdig clk sky130_fd_sc_hd__buf_2
@@ -309,11 +302,11 @@ AUTOZERO_RUN = 0.6e-6
 
 # The front end as in the fine autozero, with the logic's pins driven from the bench. After the
 # reset, S1 takes a reference just long enough to leave SOUT 1 mV below the comparator's threshold,
-# R settles for eight clocks, and FINE rises: each 64 MHz pulse then evaluates the comparator and puts
-# VREFN on R for its width. DBLEN rises with the end of the reset, as in the logic's WAKE, because the
-# first evaluations after it can read high at any input. FINE stays high, and the waveform gives the staircase's step and
-# how long after SOUT crosses the threshold the first evaluation reads high. The latch resolves in
-# the 3 ns pulse only at 0.1 ns steps.
+# R settles for eight clocks, and FINE rises: each 64 MHz pulse then evaluates the comparator and
+# puts VREFN on R for its width. DBLEN rises with the end of the reset, as in the logic's WAKE,
+# because the first evaluations after it can read high at any input. FINE stays high, and the
+# waveform gives the staircase's step and how long after SOUT crosses the threshold the first
+# evaluation reads high. The latch resolves within its pulse only at 0.1 ns steps.
 AUTOZERO = """vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 """ + REFERENCES + """vclk clks 0 pulse(0 {{vdd}} 50n 0.5n 0.5n 15.125n 31.25n)
@@ -466,20 +459,17 @@ def parameters(logs, temp, vdd, autozero):
     a0, loop_mid, loop_end, c_scp = _needed(ngspice.values(logs["loop"]), ["a0", "loop_mid_100k", "loop_end_100k", "c_scp"], "loop")
     t1_extra, r_delay = _needed(ngspice.values(logs["resistor"]), ["t1_extra", "r_delay"], "resistor")
     leak_svg, leak_scp, leak_t1 = _needed(ngspice.values(logs["switches"]), ["leak_svg", "leak_scp", "leak_t1"], "switches")
-    step_mid, step_end = _needed(ngspice.values(logs["transition"]), ["step_mid", "step_end"], "transition")
+    step_sout, step_scp = _needed(ngspice.values(logs["transition"]), ["step_sout", "step_scp"], "transition")
     offset, lag, eval_after_edge = _needed(ngspice.values(logs["comparator"]), ["comparator_offset", "comparator_lag", "eval_after_edge"], "comparator")
     # the staircase's latency beyond the preamp's lag is a shift of the threshold at the staircase's slope
     fine_latency, fine_on_time = autozero
     fine_shift = (fine_latency - lag) * fine_on_time * i2 / AUTOZERO_C1 / (CLOCK_PERIOD / 2)
     unity, c_svg = summing_node(loop_mid, loop_end, c_scp, 2 * math.pi * 100e3)
 
-    # SOUT steps by -Qsvg/Cf - Qscp/C1 at each of the two sensor states, Cf = C1 C2/(C1 + C2 + Cscp)
-    (c1_mid, c2_mid), (c1_end, c2_end) = feedback_pair(0.0), feedback_pair(0.5)
-    series_mid = c1_mid * c2_mid / (c1_mid + c2_mid + c_scp)
-    series_end = c1_end * c2_end / (c1_end + c2_end + c_scp)
-    determinant = 1 / (series_mid * c1_end) - 1 / (series_end * c1_mid)
-    inject_svg = -(step_mid / c1_end - step_end / c1_mid) / determinant
-    inject_scp = -(step_end / series_mid - step_mid / series_end) / determinant
+    # the charge balance of SVG, held by the OTA, and of SCP between C1 and C2 of 4.2 pF at Kx = 0
+    c1, c2 = feedback_pair(0.0)
+    inject_svg = -c2 * step_scp
+    inject_scp = (c1 + c2 + c_scp) * step_scp - c1 * step_sout
     return Blocks(temp, vdd, vos, i1, i2, a0, unity, c_svg, c_scp, r_delay, t1_extra, leak_t1, leak_svg, leak_scp,
                   inject_svg, inject_scp, offset, lag, eval_after_edge, fine_shift, fine_on_time)
 
@@ -488,32 +478,50 @@ def jobs(temp, vdd, prefix):
     return [(f"{prefix}_{name}", ngspice.deck(f"impcdc model block {name}", body, PARENTS, temp, vdd)) for name, body in DECKS.items()]
 
 
-def simulate(conditions, prefix="blocks"):
-    """Blocks at each (temp, vdd): the six decks of every condition, then the autozero deck of each,
-    which starts from the OTA's offset and the comparator's threshold that the first decks give."""
+DYNAMIC = ("resistor", "transition")
+
+
+def simulate(conditions, prefix="blocks", autozero=True, shared_dynamics=False):
+    """Blocks at each (temp, vdd): the decks of every condition, then the autozero deck of each,
+    which starts from the OTA's offset and the comparator's threshold that the first decks give.
+
+    With shared_dynamics, the resistor and transition decks run at the first condition alone and
+    serve every condition. Without the autozero deck, the comparator's threshold on the fine
+    staircase is its static one and a fine pulse charges for the doubler's pulse width.
+    """
     work = []
     for index, (temp, vdd) in enumerate(conditions):
-        work += jobs(temp, vdd, f"{prefix}{index}")
+        skip = DYNAMIC if shared_dynamics and index else ()
+        work += [job for job in jobs(temp, vdd, f"{prefix}{index}") if job[0].rsplit("_", 1)[1] not in skip]
     logs = ngspice.run_all(work)
     mine = [{name.rsplit("_", 1)[1]: log for (name, _), log in zip(work, logs) if name.startswith(f"{prefix}{index}_")}
             for index in range(len(conditions))]
+    if shared_dynamics:
+        for logs_of in mine[1:]:
+            logs_of.update({name: mine[0][name] for name in DYNAMIC})
 
-    starts, autozero = [], []
-    for index, (temp, vdd) in enumerate(conditions):
-        vos, i1, i2 = _needed(ngspice.values(mine[index]["core"]), ["vos", "i1", "i2"], "core")
-        (threshold,) = _needed(ngspice.values(mine[index]["comparator"]), ["comparator_offset"], "comparator")
-        text, fine = autozero_deck(vos, threshold, i1, i2)
-        starts.append((fine, threshold, i2))
-        autozero.append((f"{prefix}{index}_autozero", ngspice.deck("impcdc model block autozero", text, PARENTS, temp, vdd)))
-    ngspice.run_all(autozero)
+    readings = []
+    if autozero:
+        starts, decks = [], []
+        for index, (temp, vdd) in enumerate(conditions):
+            vos, i1, i2 = _needed(ngspice.values(mine[index]["core"]), ["vos", "i1", "i2"], "core")
+            (threshold,) = _needed(ngspice.values(mine[index]["comparator"]), ["comparator_offset"], "comparator")
+            text, fine = autozero_deck(vos, threshold, i1, i2)
+            starts.append((fine, threshold, i2))
+            decks.append((f"{prefix}{index}_autozero", ngspice.deck("impcdc model block autozero", text, PARENTS, temp, vdd)))
+        ngspice.run_all(decks)
+        for (name, _), start in zip(decks, starts):
+            readings.append(autozero_reading(ngspice.work_folder() / name / "autozero.dat", *start))
+    else:
+        for index in range(len(conditions)):
+            lag, pulse_width = _needed(ngspice.values(mine[index]["comparator"]), ["comparator_lag", "pulse_width"], "comparator")
+            readings.append((lag, pulse_width))
 
     found = []
     for index, (temp, vdd) in enumerate(conditions):
         temp = float(os.environ["SIGNOFF_TEMP"]) if temp is None else temp
         vdd = float(os.environ["SIGNOFF_VDD"]) if vdd is None else vdd
-        name = autozero[index][0]
-        reading = autozero_reading(ngspice.work_folder() / name / "autozero.dat", *starts[index])
-        found.append(parameters(mine[index], temp, vdd, reading))
+        found.append(parameters(mine[index], temp, vdd, readings[index]))
     return found
 
 

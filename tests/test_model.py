@@ -108,7 +108,7 @@ LOGS = {
     "loop": "a0 = 1.0e+05\nloop_mid_100k = 60.0\nloop_end_100k = 50.0\nc_scp = 2.0e-14\n",
     "resistor": "t1_extra = 7.0e-09\nr_delay = 3.7e-08\n",
     "switches": "leak_svg = -1e-11\nleak_scp = -4.3e-10\nleak_t1 = 1e-14\n",
-    "transition": "step_mid = 0.0041\nstep_end = 0.0035\n",
+    "transition": "step_sout = 0.0041\nstep_scp = -0.0002\n",
     "comparator": "comparator_offset = 1e-05\ncomparator_lag = 8.6e-08\neval_after_edge = 1.7e-09\n",
 }
 
@@ -119,10 +119,10 @@ AUTOZERO = (7.5e-8, 3.3e-9)
 def test_parameters_from_logs():
     parameters = blocks.parameters(LOGS, 27, 1.8, AUTOZERO)
     assert parameters.vos == 1e-5 and parameters.r_delay == 3.7e-8
-    # the two charges give back both steps of SOUT
-    for kx, step in ((0.0, 0.0041), (0.5, 0.0035)):
-        sensor = model.Sensor(kx)
-        assert -parameters.inject_svg / sensor.series(parameters.c_scp) - parameters.inject_scp / sensor.c1 == pytest.approx(step, rel=1e-9)
+    # the two charges give back the steps of SOUT and SCP at Kx = 0
+    sensor = model.Sensor(0.0)
+    assert -parameters.inject_svg / sensor.series(parameters.c_scp) - parameters.inject_scp / sensor.c1 == pytest.approx(0.0041, rel=1e-9)
+    assert -parameters.inject_svg / sensor.c2 == pytest.approx(-0.0002, rel=1e-9)
     # two loop gains at 100 kHz give wu and the summing node's capacitance, with the plate's apart
     omega = 2 * 3.141592653589793 * 100e3
     assert parameters.c_scp == 2e-14 and parameters.t1_extra == 7e-9

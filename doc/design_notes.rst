@@ -614,9 +614,7 @@ beside NG or PG along the rows. The four ports are labelled in metal 3 at the le
 
 ``signoff run signoff/cdc_bias.toml`` (extracted) ends with SIGNOFF PASS:
 
-======================================  ========================================
-
-
+======================================  ======================================================
 Figure                                  Value
 ======================================  ======================================================
 Area                                    2118.3 um2 (65.51 um by 32.21 um)
@@ -672,7 +670,8 @@ These failures were met on the way:
    extraction renumbers devices. It now prints XM5's source-drain voltage from its nodes
    (``vsd_bias_out_mv``, 1193 mV at tt), which no row uses. The start-up bench reads KICK by name and
    needs no change, because the extracted bias is flat and keeps the schematic's net names.
-=======
+
+
 Hand-placed core layout
 -----------------------
 
@@ -767,7 +766,8 @@ A stale GDS after a script error
   Magic exits 0 after a script error, and the script now writes the GDS beside the folder that it
   empties, so a failed run left the previous GDS in place and the make target passed. The layout
   rule now removes the GDS before it runs Magic.
-=======
+
+
 Comparator layout
 -----------------
 

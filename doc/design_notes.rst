@@ -861,3 +861,77 @@ Other failures were met and fixed on the way:
    the devices' own readings within 0.25 mV (a scratch copy of the bench's deck). Its operating point
    also left the set-reset latch balanced with both sides conducting, which added 29 uA to the supply
    current that the bench prints, so a nodeset on CMP now starts it in reset.
+
+Model decks at ngspice's default accuracy
+-----------------------------------------
+
+Three of the model's block decks read a charge that a switch leaves behind, and at ngspice's default
+accuracy each read it wrongly. The transition deck, on the first core layout at Kx = +0.25, gave a
+step of SOUT of -1.006 mV at the defaults, -0.355 mV at a reltol of 1e-4 with 1 ns steps, -0.395 mV
+with 0.1 ns steps, and -0.432 mV and -0.433 mV with both (0.1 ns and reltol 1e-4, or 0.05 ns and
+1e-5). The resistor deck's extra charge time of T1 read 7.24 ns in one run and 1.26 ns in another,
+against 0.52 ns at 0.1 ns steps and a reltol of 1e-4 (scratch copies of the decks of the agreement
+bench at tt). A deck of the front end without the logic, stepped at 4 ns at most, let the latch
+decide at random: with SOUT 1.26 mV below the threshold the rising-edge evaluations read high
+(``build/scratch`` decks, not kept). With 0.1 ns steps every decision followed its input.
+
+The switching decks now run at a reltol of 1e-4 and 0.2 ns steps, which moves the transition step by
+3% against 0.1 ns and halves its time, and the autozero deck at 0.1 ns steps. The converter's own
+conversions are not affected in this way. When a circuit holds XSPICE event-driven instances,
+ngspice's truncation error does not set its steps (a trtol of 1, 7 or 50 gave exactly the same time
+points), and the breakpoints of the clock's edges and of every event keep the steps near 1 ps just
+after each edge. One conversion at tt on the first core layout gave a fractional code of 57.425 at
+the converter's settings, 57.414 with 0.5 ns steps and 57.420 at a reltol of 1e-4.
+
+Model against the transistors, continued
+----------------------------------------
+
+#. -1.05 LSB with every model deck on the whole core: R's delay, T1's charge and the leakage read
+   inside the core, the OTA's gain read in the core, the common plate's own capacitance (19.5 fF)
+   measured apart from SVG's, and T2's feedback factor with Cg and both node capacitances
+   (agreement bench at tt on the first core layout, transistors 57.43, model 56.38).
+#. -0.33 LSB once the switching decks ran at the accuracy above and the autozero deck measured the
+   comparator on the fine staircase (transistors 57.42, model 57.09). In the same setting a deck of
+   the front end with the logic's pins driven from the bench, run through the fine autozero, T1 and
+   T2 as the logic had run them, gave a fractional code of 57.38, and without the comparator running
+   in T2 57.32, so the comparator's kickback in T2 moves the code by 0.06 LSB. That deck's SOUT
+   after the fine autozero settled 0.88 mV above VCM, against 0.72 mV in the model of that time.
+
+The autozero deck runs the front end through the fine autozero from 1 mV below the comparator's
+threshold, with FINE held high, and reads how long after SOUT's staircase crosses the threshold the
+first evaluation reads high, and the charge of one pulse. At tt and 27 C that latency was 66.5 ns.
+At 1.98 V it came out at -4.5 ns (-40 C) and -50.9 ns (85 C): there the comparator reads high before
+SOUT reaches its static threshold, and its decisions near the threshold alternate between the
+evaluations after rising and falling clock edges. A threshold shifted on a slow ramp acts in T2 as
+well, so the model now takes the shift beyond the preamp's lag as part of the comparator's threshold
+in both phases. Before that, the model bench at tt gave errors after trim down to -1.97 LSB, all of
+the worst at 1.98 V, and afterwards -0.66 to +0.34 LSB (``signoff sim signoff/impcdc.toml model
+--corner tt``, first core layout).
+
+Charge at the change from T1 to T2 over supply and temperature
+--------------------------------------------------------------
+
+With the switching decks at the accuracy above, the step of SOUT as S2 opens and S4 steers (Kx = 0,
+settled 0.8 us later) spread over 1.23 mV across -40 to 85 C and 1.62 to 1.98 V on the drawn core,
+from -0.47 mV at -40 C, 1.62 V to -1.70 mV at 85 C, 1.98 V, which is about 1.6 LSB. Scratch runs of
+the transition deck on the schematic core at the four corners of that range split it up:
+
+==================================== ================== ================== ================== ==================
+Schematic core                       -40 C, 1.62 V      -40 C, 1.98 V      85 C, 1.62 V       85 C, 1.98 V
+==================================== ================== ================== ================== ==================
+as drawn (S2 pmos w=3, dummy w=2)    -0.95 mV           -1.62 mV           -1.82 mV           -2.15 mV
+no dummy                             +0.18 mV           +0.70 mV           -0.39 mV           +0.40 mV
+dummy w=1                            -0.40 mV           -0.43 mV           -1.09 mV           -0.84 mV
+dummy w=1, S2 pmos w=1.5             -0.06 mV           -0.16 mV           -0.20 mV           -0.23 mV
+==================================== ================== ================== ================== ==================
+
+The dummy on SVG, sized against the inaccurate readings of the first transition deck, turned a step
+that rose with the supply into one that fell about twice as fast. What stayed with half the dummy
+moved with temperature, and came from the pmos of S2's T-switch, whose channel charge grows as its
+threshold falls. S2 only senses, so its pmos now has the nmos's width, and the phase margin with S2
+the least phase margin at ss_cold moved from 71.7 to 72.9 degrees (stability bench, schematic). On the drawn core the
+step now lies between +0.13 and +0.46 mV over the same range, a spread of 0.32 mV against 1.23 mV
+(transition deck at each corner of the range, tt, extracted). With these sizes the model bench at tt
+gave errors after trim from -1.97 to +0.22 LSB before the comparator's threshold change of the
+previous section and the -0.66 to +0.34 LSB given there after it. No model bench ran on the old
+sizes with the accurate decks.

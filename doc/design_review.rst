@@ -228,3 +228,103 @@ where that run is still missing.
        S2 and S3 at the levels of T1 and T2. Nothing in the model is a typed constant of the circuit.
      - Rows error_after_trim_model (``benches/model.py``, five conditions at each corner) and
        mismatch_error_extremes (``benches/mismatch.py``).
+
+Review of the drawn core and the model
+--------------------------------------
+
+The drawn core, the model, its block decks, the trim records and a CI run from a clean clone were
+read as a designer would, and the cases below were raised with their failing figures. The fixes
+changed the plan in three places: the model's terms, the layout method, and the comparator and the
+bias drawn as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The model's resistor and switch decks simulated cdc_rint, cdc_tsw, cdc_rstsw and cdc_steersw
+       as schematics without wire loads, while the converter simulates the extracted core, so R's
+       delay and every leakage term were not the drawn core's.
+     - medium
+     - Every model deck instantiates the core whole: R's delay and T1's charge are read by stepping
+       S1 inside it, the leakage with its plate nodes held, the OTA's gain inside it.
+     - ``tests/test_model.py`` (no model deck instantiates a child of cdc_intcore); model_agreement.
+   * - 26
+     - T2's lag took 1/F as 1 + Csum/Cseries and left out Cg/C1 and SCP's own capacitance, about
+       19% short at Kx = -0.5 with Cg = 1 pF.
+     - medium
+     - 1/F = (1 + (Cg + Cscp)/C1)(1 + Csvg/C2) + Csvg/C1, with Cscp measured by an AC drive on SCP
+       and Csvg fitted from the loop gains; Cscp also enters T2's slope and the transition's charge.
+     - ``tests/test_model.py`` (F against a nodal solution, Cg lengthens the lag); model_agreement
+       and model_agreement_states.
+   * - 27
+     - The fine autozero ended lower on the model, whose comparator lag came from the preamp at
+       100 kHz with the latch parked.
+     - high
+     - An autozero deck runs the front end with its doubler and latch through the fine staircase
+       and gives the comparator's threshold on a slow ramp and the charge of one pulse; the model
+       uses that threshold in the fine autozero and in T2 alike. The switching decks run at a
+       reltol of 1e-4 and 0.2 ns steps, which the first decks lacked (design notes).
+     - model_agreement (-0.33 LSB in a run at tt on the first core layout); ``tests/test_model.py``
+       (the deck's reading on waveforms with a known answer, missing and garbled files).
+   * - 28
+     - The charge left on SVG at the change from T1 to T2 grew at 85 C and with the supply, 0.9 to
+       1.3 LSB at Kx = -0.5 with Cg = 1 pF in one mismatch sample.
+     - high
+     - Read accurately, the step of SOUT spread 1.23 mV over supply and temperature. S2's pmos are
+       now as narrow as its nmos and S4's dummy on SVG has half its area, which leaves 0.32 mV.
+     - error_after_trim_model at every corner and condition; mismatch_error_extremes, whose
+       switching figures come from 27 C and 1.8 V (design notes).
+   * - 29
+     - CI took 4447 s on 8 cores for 49 transistor conversions at about 13 CPU-minutes each.
+     - medium
+     - Profiled on one conversion: time points are set by the clock's and the logic's breakpoints,
+       and most CPU time is device evaluation. Command benches start one ngspice each (signoff hands
+       each one core, and three each had overloaded the machine), the drawn blocks have fewer
+       fingers (168 to 99 MOS instances in the core), and conversions run at a reltol of 3e-3,
+       which gave the same fractional code. No row, corner, seed or reading was dropped.
+     - CI's logged wall and CPU time (README).
+   * - 30
+     - The crossing record was made before the S2 well, S4 dummy and layout changes, on a
+       schematic core without wire loads.
+     - high
+     - ``make crossings`` runs on the drawn and extracted blocks.
+     - doc/crossings.txt.
+   * - 31
+     - doc/trim_typical.txt was the first cut's trim, labelled schematic.
+     - medium
+     - ``make trim`` reruns the present trim on transistors and says which blocks were schematics.
+     - doc/trim_typical.txt.
+   * - 32
+     - The OTA mirror XM3/XM4 was laid ABABABAB, centroids a unit apart.
+     - medium
+     - ABBA with dummies.
+     - ota_offset_drift and core_phase_margin on the extracted core.
+   * - 33
+     - R's body lay unguarded beside S1's gate rows, which toggle at 64 MHz.
+     - medium
+     - R and its end dummies on their own tap ring, S1 in its own rings beside the input pair.
+     - Layout script; model_agreement and transfer_typical on the redrawn core.
+   * - 34
+     - The compensation sat above S1, so the OTA's nets ran across the core's logic, and half of
+       the 52,735 um2 outline was empty.
+     - low
+     - Miller capacitor and RZ beside the second stage; 29,152 um2.
+     - core_phase_margin; the core's area figure.
+   * - 35
+     - The core's layout script carried a channel router of about 350 lines.
+     - medium
+     - Each block is a short hand-placed script (434, 445 and 258 lines) on shared device, via and
+       ring procedures.
+     - DRC, LVS and the rows of signoff/cdc_intcore.toml, cdc_comp.toml and cdc_bias.toml.
+   * - 36
+     - ``make convert`` failed on a clean clone: the demo bench simulates the drawn core, whose GDS
+       the target never built.
+     - high
+     - Every target that runs a bench on a drawn block builds the layouts first.
+     - ``tests/test_make.py`` (a dry run of each such target from a clean tree).

@@ -59,6 +59,7 @@ class Conversion:
     fraction: float
     plate_error: float
     coarse_up: int
+    trip_fraction: float = float("nan")
 
     @property
     def time(self):
@@ -171,7 +172,9 @@ def read_codes(path):
     return found
 
 
-def conversions(time, waves, vdd, trim_offset, codes):
+def conversions(time, waves, vdd, trim_offset, codes, trip=0.0):
+    """Each conversion that the logic reported. The fractional code counts to SOUT's crossing of VCM,
+    and the trip fraction to its crossing of VCM + trip, the comparator's own threshold."""
     half = vdd / 2
     starts = rising(time, waves["start"], half)
     if not starts:
@@ -183,18 +186,22 @@ def conversions(time, waves, vdd, trim_offset, codes):
         plate_error = float("nan")
         if t1_ends:
             plate_error = level_at(time, waves["scp"] - waves["svg"], t1_ends[-1])
-        fraction = float("nan")
+        fraction = trip_fraction = float("nan")
         if t2:
             window = (time > t2[-1]) & (time < done)
-            crossings = rising(time[window], waves["sout"][window] - waves["vcm"][window], 0.0)
+            error = waves["sout"][window] - waves["vcm"][window]
+            crossings = rising(time[window], error, 0.0)
             if crossings:
                 fraction = 256 + trim_offset - 2 * (crossings[0] - t2[-1]) / CLOCK_PERIOD
+            crossings = rising(time[window], error, trip)
+            if crossings:
+                trip_fraction = 256 + trim_offset - 2 * (crossings[0] - t2[-1]) / CLOCK_PERIOD
         # the coarse autozero ramps up with VREFN when the reset level is below the threshold, and
         # down with VREFP otherwise; VREFP is also the back-off, so the first reference decides
         first_p = [edge for edge in rising(time, waves["refp"], half) if previous < edge < done]
         first_n = [edge for edge in rising(time, waves["refn"], half) if previous < edge < done]
         coarse_up = int(bool(first_n) and (not first_p or first_n[0] < first_p[0]))
-        found.append(Conversion(code, err, previous, done, fraction, plate_error, coarse_up))
+        found.append(Conversion(code, err, previous, done, fraction, plate_error, coarse_up, trip_fraction))
         previous = done
     return found
 
@@ -204,7 +211,7 @@ def average(time, wave, start, stop):
     return float(numpy.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def simulate(setups, prefix, temp=None, vdd=None, waves_too=False):
+def simulate(setups, prefix, temp=None, vdd=None, waves_too=False, trip=0.0):
     """Run each setup as its own ngspice job; returns a list of conversions per setup."""
     jobs = [(f"{prefix}{index}", deck(setup, f"{prefix}{index}", temp, vdd)) for index, setup in enumerate(setups)]
     ngspice.run_all(jobs)
@@ -213,7 +220,7 @@ def simulate(setups, prefix, temp=None, vdd=None, waves_too=False):
     for (name, _), setup in zip(jobs, setups):
         folder = ngspice.work_folder() / name
         time, waves = read(folder / f"{name}.dat", level)
-        found = conversions(time, waves, level, setup.trim_offset, read_codes(folder / "cdc_ctrl_codes.txt"))
+        found = conversions(time, waves, level, setup.trim_offset, read_codes(folder / "cdc_ctrl_codes.txt"), trip)
         if len(found) < setup.conversions:
             raise ngspice.SimulationError(f"{name}: {len(found)} of {setup.conversions} conversions ended with DONE")
         results.append((found[:setup.conversions], time, waves) if waves_too else found[:setup.conversions])

@@ -30,10 +30,10 @@ def trim_on_transistors(cg, prefix="read"):
     return result
 
 
-def convert(kx, cg, result, prefix, temp=None, vdd=None, sout_start=None):
+def convert(kx, cg, result, prefix, temp=None, vdd=None, sout_start=None, trip=0.0):
     setups = [converter.Setup(converter.Sensor(value, cg=cg), trim_gain=result.trim_gain, trim_offset=result.trim_offset,
                               sout_start=sout_start) for value in kx]
-    return [conversions[0] for conversions in converter.simulate(setups, prefix, temp, vdd)]
+    return [conversions[0] for conversions in converter.simulate(setups, prefix, temp, vdd, trip=trip)]
 
 
 def model_readings(blocks, cg, rng, noise):

@@ -10,11 +10,13 @@ CODE = 256 - N2 = 256·Kx. A production trim sets the count preset and the T1 le
 
 Every analog block is a SPICE schematic on the kit's devices, written by hand except for two:
 cdc_rint is typed out by scripts/rint_netlist.py, and cdc_clkdbl was typed out by a scratch script
-while its delays were tuned and then edited by hand. The integrator core cdc_intcore (OTA, R and S1
-to S4) is drawn by layout/cdc_intcore.tcl in Magic from the kit's device generators, and every
-converter bench that holds the core simulates its extracted netlist. The bias cdc_bias is drawn the
-same way by layout/cdc_bias.tcl, and every converter bench simulates its extracted netlist too. The
-control logic is synthesisable SystemVerilog, run inside ngspice by co-simulation.
+while its delays were tuned and then edited by hand. Three blocks are drawn in Magic from the kit's
+device generators, each by a short hand-placed script of its own: the integrator core cdc_intcore
+(OTA, R and S1 to S4, layout/cdc_intcore.tcl), the comparator cdc_comp (input filters, preamp, latch
+and clock doubler, layout/cdc_comp.tcl) and the bias cdc_bias (layout/cdc_bias.tcl). Every bench
+that holds one of them simulates its extracted netlist, and only the kit-cell interface of cdc_afe
+stays a schematic. The control logic is synthesisable SystemVerilog, run inside ngspice by
+co-simulation.
 
 ## Block diagram
 
@@ -43,24 +45,36 @@ doc/design_review.rst, and design failures met so far in doc/design_notes.rst.
 ## Model
 
 impcdc/model.py follows a conversion phase by phase: the fine autozero's staircase seen through
-R's delay, the integrator's lag and the comparator's lag; T1's charge into C1; the charge that S2's
-opening and S4's steer leave on the summing node and on SCP; T2's ramp into C1 and C2 in series with
-Cg at their middle, behind R's delay and the integrator's lag; and the count of the first evaluation
-that reads high, with the logic's decoding, saturation and ERR rules (impcdc/logic.py). The currents
-of T1 and T2 are the core's static currents from each reference, less the summing node's error from
-the OTA's finite gain and its unity-gain frequency at each ramp's feedback capacitance, so the
-reference asymmetry β holds the OTA's offset, S1, R, S4 and the pins. Every parameter comes from
-block simulations at the condition being modelled (impcdc/blocks.py): the core as a follower, the
-core's loop gain at two feedback capacitances, R's step response, the switches' leakage, the core's
-step at the change from T1 to T2 at two sensor states, and the comparator's offset, lag and pulse
-timing. The comparator's and integrator's noise come from the noise bench, drawn from a fixed seed.
+R's delay, the integrator's lag and the comparator's lag against its threshold on a slow ramp; T1's
+charge into C1; the charge that S2's opening and S4's steer leave on the summing node and on SCP;
+T2's ramp into C1 and C2 in series with Cg and the plate's own capacitance at their middle, behind
+R's delay and the integrator's lag 1/(F ωu); and the count of the first evaluation that reads high
+against the same threshold, with the logic's decoding, saturation and ERR rules (impcdc/logic.py).
+The currents of T1 and T2 are the core's static currents from each reference, less the summing
+node's error from the OTA's finite gain and its unity-gain frequency at each ramp's feedback
+capacitance, so the reference asymmetry β holds the OTA's offset, S1, R, S4 and the pins.
+
+Every parameter comes from block simulations at the condition being modelled (impcdc/blocks.py),
+each of the whole extracted core or front end, never of a child of the core: the core as a follower;
+its loop gain at two feedback capacitances and the plate's own capacitance, which give ωu and SVG's
+capacitance; the OTA's DC gain inside the core; S1 stepped inside the core with its plates held,
+for R's delay and T1's charge; the plates' leakage; the steps of SOUT and SCP as S2 opens and S4
+steers; the comparator's offset, lag and pulse timing; and a run of the front end through the fine
+autozero, which gives the comparator's threshold on the staircase and the charge of one pulse. The
+decks that read a switch's charge run at 0.2 ns steps and a reltol of 1e-4 and the autozero deck at
+0.1 ns steps, because ngspice's defaults gave charges up to twice too large and latch decisions at
+random (design notes). The comparator's and integrator's noise come from the noise bench, drawn
+from a fixed seed.
 
 The model bench (`benches/model.py`) simulates the blocks at 27 C and 1.8 V and at the four corners
 of -40 to 85 C and 1.62 to 1.98 V in the corner's process, runs the production trim of
 impcdc/trim.py on the model's noisy, quantized codes at 27 C and 1.8 V for Cg = 0 and 1 pF, and
 prints the mean error at Kx = -0.5, 0 and +0.5 at each condition and the INL from Kx = -0.5 to +0.5
 in steps of 1/64. The mismatch bench (`benches/mismatch.py`) does the same in each of 20 mismatch
-samples at tt, with the offset at Kx = 0 before and right after the trim, and the agreement bench
+samples at tt, with the offset at Kx = 0 before and right after the trim. To keep its CPU time, its
+switching decks run at 27 C and 1.8 V alone and serve the other conditions, and it runs no autozero
+deck, whose start could not be set from the comparator deck's threshold when each deck of a sample
+is another die: there the comparator's threshold on the staircase is its static one. The agreement bench
 (`benches/agreement.py`) holds the model against one transistor conversion at Kx = +0.25. The
 transfer bench also prints the model's fractional codes beside its three transistor conversions.
 
@@ -141,8 +155,8 @@ results are recorded in doc/:
 | Target | Runs | Record |
 |---|---|---|
 | `make trim` | the production trim on transistors at typical | doc/trim_typical.txt |
-| `make crossings` | each block's shortest bench and a trimmed conversion at Kx = -0.5 and +0.5 at the four crossings of benches/crossings.toml, on the schematic | doc/crossings.txt |
-| `make layout` | the core's and the bias's layouts, into build/layout | |
+| `make crossings` | each block's shortest bench and a trimmed conversion at Kx = -0.5 and +0.5 at the four crossings of benches/crossings.toml, on the drawn blocks | doc/crossings.txt |
+| `make layout` | the three blocks' layouts, into build/layout | |
 | `make flow` | the OpenROAD flow of the control logic, into build/flow | |
 | `make layout-png` | the layout picture | doc/cdc_intcore_layout.png |
 | `make model` | the model bench at typical | |
@@ -153,7 +167,7 @@ The project needs ngspice with XSPICE co-simulation (d_cosim and Icarus's ivlng)
 with read_slang, OpenSTA, OpenROAD and its flow scripts (ORFS, under $FLOW_HOME), Magic, Netgen and
 KLayout, the SKY130 kit under $PDK_ROOT, Python 3 with the packages in requirements.txt, and the
 sign-off command `signoff`, which judges the benches against the specification's table and the drawn
-core's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
+blocks' DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items in signoff/pending.
 
 The last whole CI run took 4447 s on 8 cores, against the 30 minutes that CI aims at. Most of it is
@@ -170,12 +184,12 @@ time limit of its own, and each converting bench allows 150 to 180 minutes.
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit a file: leaf cells, the parents cdc_intcore, cdc_comp and cdc_afe, and cdc_logic, the bench-side co-simulation of the logic |
-| layout/ | the Magic scripts that draw cdc_intcore and cdc_bias, and the procedures they share |
+| layout/ | the Magic scripts that draw cdc_intcore, cdc_comp and cdc_bias, and the procedures they share (devices.tcl) |
 | rtl/ | cdc_ctrl.sv and its co-simulation wrapper |
 | flow/ | the OpenROAD flow's configuration, SDC and post-CTS step for cdc_ctrl |
 | benches/ | ngspice decks and the Python command benches; `signoff run` runs those that a row uses, and the design benches with no row (comparator, OTA and preamp noise, bend, ramp_lag, rint) run by hand with `signoff sim`; crossings.toml adds the crossing corners |
 | impcdc/ | Python: the converter model (model.py) and the block runs that give its parameters (blocks.py), the logic's counting rules, the production trim, transistor conversions, the noise estimate |
-| signoff/ | the converter's configuration (kind models), the drawn core's and the drawn bias's (kind analog), the locked limits, and the open items |
+| signoff/ | the converter's configuration (kind models), one of kind analog for each drawn block, the locked limits, and the open items |
 | tests/ | Python tests, Icarus testbenches, the logic cases that both run (cases/), planted faults |
 | scripts/ | synthesis, logic power, the crossings runner and the layout picture |
 | doc/ | design review, design notes, recorded runs, the layout picture |

@@ -1,5 +1,7 @@
 import math
 import random
+import re
+from pathlib import Path
 
 import pytest
 
@@ -203,3 +205,23 @@ def test_bow_at_zero_is_aimed_for():
     assert abs(residual(swapped, 0.0, **converter) + 0.3) > 0.4
     for kx in (-0.5, 0.5):
         assert abs(residual(aimed, kx, **converter)) < 0.4
+
+
+def recorded_trim():
+    text = (Path(__file__).resolve().parent.parent / "doc" / "trim_typical.txt").read_text()
+    codes = text.split("codes read\n", 1)[1].split("\n\n", 1)[0]
+    result = dict(re.findall(r"(?m)^(trim_gain|trim_offset) = (-?\d+)$", text.split("trim result\n", 1)[1]))
+    return codes, {name: int(value) for name, value in result.items()}
+
+
+def test_trim_record_holds_the_production_readings():
+    codes, _ = recorded_trim()
+    readings = trim.read_codes(codes, "doc/trim_typical.txt")
+    assert sorted((reading.kx, reading.trim_gain, reading.trim_offset) for reading in readings) == sorted(
+        (kx, gain, production.READ_OFFSET) for kx in production.READ_STATES for gain in production.READ_GAINS)
+
+
+def test_trim_record_gives_its_own_result():
+    codes, recorded = recorded_trim()
+    result = trim.trim(trim.read_codes(codes, "doc/trim_typical.txt"))
+    assert (result.trim_gain, result.trim_offset) == (recorded["trim_gain"], recorded["trim_offset"])

@@ -935,3 +935,34 @@ step now lies between +0.13 and +0.46 mV over the same range, a spread of 0.32 m
 gave errors after trim from -1.97 to +0.22 LSB before the comparator's threshold change of the
 previous section and the -0.66 to +0.34 LSB given there after it. No model bench ran on the old
 sizes with the accurate decks.
+
+Simulation time of a conversion and CI's CPU time
+-------------------------------------------------
+
+The CI run on fa1112a took 4447 s on 8 cores, about 590 CPU-minutes, for 49 transistor conversions.
+One conversion at tt (Kx = +0.25, the demo bench's deck on the first core layout, run alone with
+``rusage all``) took 301 s of CPU for 15.3 us: 98,955 time points, 26,344 of them rejected, and
+422,739 Newton iterations, with 220 s spent evaluating devices and 40 s factoring the matrix. T1
+cost about 76 time points a clock and the phases with the clock doubler running about 280. The steps
+are set by breakpoints: the clock's edges, and the events of the co-simulated logic, after each of
+which ngspice restarts near 1 ps. A trtol of 15 or 50, an itl4 of 20 or 50 gave exactly the same run,
+and Gear integration took 348 s. A clock with tanh edges and no breakpoints took 168 s but let the
+latch decide wrongly (code 44 against 52), so the breakpoints stay.
+
+Three causes were cut (scratch copies of that deck unless a bench is named):
+
+#. signoff hands each command bench one core and runs as many benches as it has cores, while each
+   converting bench started three ngspice runs of its own, so about 16 to 24 runs shared 8 cores.
+   A reading that took 5 CPU-minutes alone took about 13 under that load. The command benches now
+   start one ngspice run at a time (``IMPCDC_JOBS``, 1 unless set, and 3 for the make targets run
+   by hand).
+#. Magic extracts every drawn finger as a device of its own, and every device is evaluated at every
+   Newton iteration. With the core's parallel fingers merged by hand in a copy of its extracted
+   netlist (168 to 75 MOS instances), the conversion took 217 s with the same code. The redrawn
+   core has 99 MOS instances, the comparator 114 and the bias 16.
+#. A reltol of 3e-3 (from 1e-3) cut the time points of the agreement bench's conversion at tt from
+   94,270 to 58,375 and its CPU time from 427 s to 276 s, with the same fractional code (57.419).
+   The longest conversion of the conversion bench gave fractional codes of -210.076 and -210.094 at
+   ss_cold, and -211.198 and -211.394 at ff_hot, where the fine autozero ended 18 clocks later and
+   at another level. One conversion at tt with 0.5 ns steps and one at a reltol of 1e-4 had given
+   57.414 and 57.420 against 57.425.

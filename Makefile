@@ -81,12 +81,16 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
+# signoff runs this many checks side by side. On a larger machine it is half the cores, because one
+# conversion took about a third more CPU time with eight ngspice runs beside it than with three.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : n )))
+
 signoff:
 	@status=0; \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || status=1; \
 	done; \
 	echo "open items (signoff/pending):"; \
 	grep -vE '^\s*(#|$$)' signoff/pending || true; \

@@ -53,13 +53,13 @@ let vos_ota_uv = {$last}.reading
 let low = -30m
 let high = 30m
 alter vshift dc = $&low
-tran 20p 64n
+tran 0.1n 64n
 let reading = v(cmp)[length(v(cmp)) - 1]
 set last = $curplot
 setplot const
 let decision_low = {$last}.reading
 alter vshift dc = $&high
-tran 20p 64n
+tran 0.1n 64n
 let reading = v(cmp)[length(v(cmp)) - 1]
 set last = $curplot
 setplot const
@@ -70,7 +70,7 @@ if decision_low < half
     while steps < 12
       let middle = (low + high)/2
       alter vshift dc = $&middle
-      tran 20p 64n
+      tran 0.1n 64n
       let reading = v(cmp)[length(v(cmp)) - 1]
       set last = $curplot
       setplot const

@@ -15,9 +15,10 @@ with T1 = 256 clocks and equal currents N2 = 256(1 - Kx) and CODE = 256 - N2 = 2
 before T1 brings SOUT to the comparator's threshold, so that the integrator's and the comparator's
 offsets do not enter the code.
 
-Only the integrator core cdc_intcore (OTA, R and S1 to S4) is drawn and extracted so far. The bias,
-comparator, clock doubler and interface cells are schematics. The control logic is synthesisable
-SystemVerilog, placed and routed by the kit's OpenROAD flow on sky130hd.
+The integrator core cdc_intcore (OTA, R and S1 to S4), the comparator cdc_comp (input filters,
+preamp, latch and clock doubler) and the bias cdc_bias are drawn and extracted. The interface cells
+between the logic and the switches are the kit's and are simulated as schematics. The control logic
+is synthesisable SystemVerilog, placed and routed by the kit's OpenROAD flow on sky130hd.
 
 Block diagram
 -------------
@@ -47,8 +48,8 @@ Block       Contents                                                      View
 =========== ============================================================= ===================
 cdc_intcore OTA, R (2.5 MOhm at tt), S1 reference select, S2 T-switch, S3 drawn and extracted
             reset switch, S4 steering switch with its charge dummy
-cdc_comp    preamp, latch and clock doubler                               schematic
-cdc_bias    OTA and preamp bias currents                                  schematic
+cdc_comp    input filters, preamp, latch and clock doubler                drawn and extracted
+cdc_bias    OTA and preamp bias currents                                  drawn and extracted
 cdc_ctrl    phase sequence, counters, CODE and ERR                        SystemVerilog, routed
 =========== ============================================================= ===================
 
@@ -412,14 +413,14 @@ benches simulate each reading once.
 The readings go into a code file, a CSV file whose first line is the header
 ``kx,trim_gain,trim_offset,code,err``, with one reading a line. Blank lines and lines that begin with
 ``#`` are skipped. Kx lies between -1 and 1, TRIM_GAIN between 0 and 255, TRIM_OFFSET between -64 and
-63, CODE between -256 and 255 and ERR is 0 or 1. The readings of the trim bench at tt in the CI run
-above, on the extracted core with the rest as schematics, were::
+63, CODE between -256 and 255 and ERR is 0 or 1. The readings of ``make trim`` (the trim bench at
+tt on transistors, every drawn block extracted), recorded in doc/trim_typical.txt, were::
 
    kx,trim_gain,trim_offset,code,err
-   -0.5,0,40,-42,0
-   -0.5,2,40,-44,0
-   -0.5,188,40,-181,0
-   -0.5,190,40,-182,0
+   -0.5,0,40,-41,0
+   -0.5,2,40,-43,0
+   -0.5,188,40,-180,0
+   -0.5,190,40,-181,0
    0.5,0,40,169,0
    0.5,2,40,169,0
    0.5,188,40,120,0
@@ -435,18 +436,17 @@ searches every TRIM_GAIN and TRIM_OFFSET for the least worst predicted mean erro
 and +0.5, and between equals for the least error at 0. Two states cannot see the transfer's bow, so
 the code at Kx = 0 is predicted 0.3 LSB above the line through them (``--bow``). The value was set
 from the trimmed transfer's second difference at typical, -0.6 LSB on the model and -0.73 LSB on the
-transistors at the time. In the CI run above these read -0.46 and -0.28 LSB, so the bow is now a
-little larger than the transfer's. The two codes are printed and written to the
+transistors at the time, and was not reset since. The two codes are printed and written to the
 output file, followed by comment lines with the fitted lines and the predicted errors. For the
 readings above::
 
-   trim_gain = 93
-   trim_offset = 23
-   # Kx -0.5: N2 = 1.47341 * N1 + 8.220
+   trim_gain = 96
+   trim_offset = 24
+   # Kx -0.5: N2 = 1.47341 * N1 + 7.220
    # Kx +0.5: N2 = 0.52659 * N1 + 8.780
-   # predicted mean error at Kx -0.5: +0.223 LSB
+   # predicted mean error at Kx -0.5: +0.013 LSB
    # predicted mean error at Kx +0: +0.300 LSB
-   # predicted mean error at Kx +0.5: -0.223 LSB
+   # predicted mean error at Kx +0.5: -0.013 LSB
 
 With these codes, the bench's check conversion at Kx = +0.5, the first after power-up with SOUT at
 VDDA, gave CODE 128 with ERR low.
@@ -487,14 +487,14 @@ their captions into build/datasheet and then draws them with scripts/datasheet_p
 .. figure:: conversion_waveform.png
 
    One transistor conversion at tt, 27 C and 1.8 V, Kx = +0.25, Cg = 0, TRIM_GAIN 64 and
-   TRIM_OFFSET 0 (untrimmed), extracted core with the rest as schematics (``signoff sim
-   signoff/impcdc.toml demo --corner tt --samples 0``). It gave CODE 52 with ERR low, a fractional
-   code of 57.425 from SOUT's crossing of VCM, and 14.900 us from START to DONE. The coarse
-   autozero ramped down (REFP), and T1 and T2 are named where REFP and REFN are held.
+   TRIM_OFFSET 0 (untrimmed), every drawn block extracted (``signoff sim signoff/impcdc.toml demo
+   --corner tt --samples 0``). It gave CODE 52 with ERR low, a fractional code of 59.813 from SOUT's
+   crossing of VCM, and 13.369 us from START to DONE. The coarse autozero ramped up (REFN), and T1
+   and T2 are named where REFP and REFN are held.
 
 .. figure:: cdc_intcore_layout.png
 
-   The drawn integrator core, 52,735 um2 (``make layout-png``).
+   The drawn integrator core, 29,152 um2 (``make layout-png``).
 
 Model
 -----
@@ -505,26 +505,31 @@ T2 and returns CODE and ERR by the logic's own counting rules. It holds:
 - the T1 and T2 currents through R, from operating points of the core with the OTA's offset, S1, R,
   S4 and the pins' source impedance in them, less the summing node's error, which is the output's
   slope over the OTA's unity-gain frequency and the output's mean excursion over its DC gain,
-- C1 in T1 and C1 and C2 in series in T2, with 0.2 pF of stray across each and Cg at SCP,
-- R's current delay and the integrator's lag on the T2 ramp, with the summing node's capacitance,
+- C1 in T1 and C1 and C2 in series in T2, with 0.2 pF of stray across each and Cg and the common
+  plate's own capacitance at SCP,
+- R's current delay, the extra charge time of T1, and the integrator's lag 1/(F ωu) on the T2 ramp,
+  with Cg and the plate's and SVG's own capacitance in the feedback factor F,
 - the leakage into the summing node in T1 and into SVG and SCP in T2, and the charge that S2's
   opening and S4's steer leave on SVG (with R's summing end) and on SCP,
 - the reach of the coarse autozero against AUTOZERO_LIMIT, and the fine autozero's steps of VREFN,
-  seen through R's delay, the integrator's lag and the comparator's lag, ending two half clocks
-  after the first high evaluation,
-- the comparator's offset, lag and evaluation time after each edge, and each evaluation's T2 count,
+  each the charge of one measured pulse, seen through R's delay, the integrator's lag and the
+  comparator's lag, ending two half clocks after the first high evaluation,
+- the comparator's offset, its threshold on a slow ramp, its lag and evaluation time after each
+  edge, and each evaluation's T2 count against the same threshold,
 - the integrator's and the comparator's noise from the noise bench, drawn for every conversion.
 
-Its parameters come from six block decks in impcdc/blocks.py (the core's operating points, the
-integrator's loop gain, a step of R, the switches' leakage, the core's step at the change from T1 to
-T2 at two sensor states, and the comparator), run at the process corner of the bench at 27 C and
-1.8 V and at -40 C and 85 C with 1.62 V and 1.98 V. The decks hold the extracted core and the other
-blocks as schematics. The model bench runs the production trim on the model's noisy, quantised codes
+Its parameters come from seven block decks in impcdc/blocks.py, each on the whole extracted core or
+front end: the core's operating points, the integrator's loop gain and the plate's own capacitance,
+S1 stepped inside the core (R's delay and T1's charge), the plates' leakage, the steps of SOUT and
+SCP as S2 opens and S4 steers, the comparator, and a run of the front end through the fine
+autozero. They run at the process corner of the bench at 27 C and 1.8 V and at -40 C and 85 C with
+1.62 V and 1.98 V. The model bench runs the production trim on the model's noisy, quantised codes
 at 27 C and 1.8 V (the readings above, each repeated 8 times), for Cg = 0 and 1 pF, then judges the
 mean error of 32 conversions at Kx = -0.5, 0 and +0.5 at each of the five conditions, and the INL
-over 65 points at the trim's condition.
+over 65 points at the trim's condition. In the mismatch bench the switching decks run at 27 C and
+1.8 V alone and there is no autozero deck (see the project overview).
 
-The model leaves out the OTA's higher poles and slewing, the comparator's hysteresis and kickback,
+The model leaves out the OTA's higher poles and slewing, the comparator's kickback in T2,
 the back-off and hold of the autozero (only the coarse phase's reach is checked), the power-on reset
 and rail starts, the supply current, and device mismatch, which only the mismatch bench adds. It is
 judged against transistor conversions at typical by the agreement bench and, at the transfer

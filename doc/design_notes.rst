@@ -965,4 +965,15 @@ Three causes were cut (scratch copies of that deck unless a bench is named):
    The longest conversion of the conversion bench gave fractional codes of -210.076 and -210.094 at
    ss_cold, and -211.198 and -211.394 at ff_hot, where the fine autozero ended 18 clocks later and
    at another level. One conversion at tt with 0.5 ns steps and one at a reltol of 1e-4 had given
-   57.414 and 57.420 against 57.425.
+   57.414 and 57.420 against 57.425. A reltol of 5e-3 gave 59.244 against 59.813 on the present
+   design, and 8e-3 50.639, so 3e-3 is kept.
+
+The first CI run after these changes (``.ci/run`` on a clean clone, 8 cores) took 3677 s, and the
+runs of its benches added up to 312 minutes, 175 of them in the trim and transfer benches'
+38 conversions, which ran at about 4.4 minutes each with eight runs side by side, against 3.2
+minutes with three. The autozero reach bench took 20.7 minutes for its 20 samples, because each of
+its 13 decisions was simulated at 20 ps; at 0.1 ns steps, the step that its own first version was
+found to need, two samples gave trip points 117 and 15 uV apart from those at 20 ps and took a
+fifth of the time. The bench now runs at 0.1 ns, the autozero deck holds four clocks and runs its
+fine phase for 0.5 us, and signoff runs half as many checks side by side as there are cores on a
+machine with more than four (``SIGNOFF_JOBS`` in the Makefile).

@@ -298,11 +298,11 @@ PIN_DELAY = 0.3e-9
 FIRST_EDGE = 50.25e-9
 AUTOZERO_C1 = 4.2e-12
 AUTOZERO_BELOW = 1.0e-3
-AUTOZERO_RUN = 0.6e-6
+AUTOZERO_RUN = 0.5e-6
 
 # The front end as in the fine autozero, with the logic's pins driven from the bench. After the
 # reset, S1 takes a reference just long enough to leave SOUT 1 mV below the comparator's threshold,
-# R settles for eight clocks, and FINE rises: each 64 MHz pulse then evaluates the comparator and
+# R settles for four clocks, and FINE rises: each 64 MHz pulse then evaluates the comparator and
 # puts VREFN on R for its width. DBLEN rises with the end of the reset, as in the logic's WAKE,
 # because the first evaluations after it can read high at any input. FINE stays high, and the
 # waveform gives the staircase's step and how long after SOUT crosses the threshold the first
@@ -350,7 +350,7 @@ def autozero_deck(vos, threshold, i1, i2):
         change -= 0.5e-3
     width = abs(change) * AUTOZERO_C1 / (i1 if change < 0 else i2)
     pulse = _pwl_pulse(start + CLOCK_PERIOD, width)
-    settled = start + CLOCK_PERIOD + width + 8 * CLOCK_PERIOD
+    settled = start + CLOCK_PERIOD + width + 4 * CLOCK_PERIOD
     fine = FIRST_EDGE + math.ceil((settled - FIRST_EDGE) / CLOCK_PERIOD) * CLOCK_PERIOD + PIN_DELAY
     return AUTOZERO.format(refp=pulse if change < 0 else "0", refn=pulse if change > 0 else "0", fine=fine, fine_edge=fine + 0.5e-9,
                            start=start, start_edge=start + 0.5e-9, c1=AUTOZERO_C1, stop=fine + AUTOZERO_RUN), fine

@@ -49,12 +49,12 @@ build/layout/cdc_bias.gds: layout/cdc_bias.tcl layout/devices.tcl
 	$(MAGIC) layout/cdc_bias.tcl < /dev/null > build/layout_bias.log 2>&1
 	@test -s $@ || { tail -5 build/layout_bias.log; exit 1; }
 
-# picture of the core layout for the documents
+# pictures of the block layouts for the documents
 PYTHON_EXE ?= python3
 
-layout-png: doc/cdc_intcore_layout.png
+layout-png: doc/cdc_intcore_layout.png doc/cdc_comp_layout.png doc/cdc_bias_layout.png
 
-doc/cdc_intcore_layout.png: build/layout/cdc_intcore.gds scripts/layout_png.py
+doc/%_layout.png: build/layout/%.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 # logic tests, on the RTL and on the synthesised netlist
@@ -81,9 +81,10 @@ test: all pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-# signoff runs this many checks side by side. On a larger machine it is half the cores, because one
-# conversion took about a third more CPU time with eight ngspice runs beside it than with three.
-SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? n / 2 : n )))
+# signoff runs as many checks side by side as there are cores. Each ngspice run keeps to one thread
+# ([spice] options in each configuration), and eight conversions side by side on eight cores took as
+# much CPU time each as one alone.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff:
 	@status=0; \

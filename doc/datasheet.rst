@@ -496,6 +496,14 @@ their captions into build/datasheet and then draws them with scripts/datasheet_p
 
    The drawn integrator core, 29,152 um2 (``make layout-png``).
 
+.. figure:: cdc_comp_layout.png
+
+   The drawn comparator, 25,404 um2 (``make layout-png``).
+
+.. figure:: cdc_bias_layout.png
+
+   The drawn bias, 2,118 um2 (``make layout-png``).
+
 Model
 -----
 

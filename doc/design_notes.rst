@@ -936,6 +936,23 @@ gave errors after trim from -1.97 to +0.22 LSB before the comparator's threshold
 previous section and the -0.66 to +0.34 LSB given there after it. No model bench ran on the old
 sizes with the accurate decks.
 
+The fine autozero deck at the fast, hot end
+-------------------------------------------
+
+The CI run on 9eec9a8 ended SIGNOFF FAIL: the model bench at ff_hot stopped with "the comparator
+never read high in the fine autozero" for its condition at 85 C and 1.98 V, so error_after_trim_model
+had no figure at that corner, and the planted fault on S4's dummy was judged to catch nothing,
+because its row failed without it. The autozero deck ran FINE for 0.5 us, a length cut for CI's time
+and tried at tt only. In that condition SOUT's staircase started 1.49 mV below VCM, crossed VCM
+273 ns after FINE rose, and the extracted comparator first read high 309 ns later, with SOUT 2.0 mV
+above VCM (a scratch copy of that deck run for 2 us); at tt and 27 C the same latency is 66.5 ns.
+The deck now stops once CMP has risen to 90% of VDDD after FINE, with 2 us as a time-out only.
+
+After the fix the model bench at ff_hot gives errors after trim of -0.375 to +0.344 LSB (``signoff
+sim signoff/impcdc.toml model --corner ff_hot``, extracted blocks), and at ss_cold, with the 0.5 us
+deck, -0.906 to +1.000 LSB. With the planted fault applied to a scratch copy, the same bench gives
+-4.719 to +5.000 LSB at tt and -3.062 to +4.000 LSB at ff_hot.
+
 Simulation time of a conversion and CI's CPU time
 -------------------------------------------------
 
@@ -974,6 +991,21 @@ runs of its benches added up to 312 minutes, 175 of them in the trim and transfe
 minutes with three. The autozero reach bench took 20.7 minutes for its 20 samples, because each of
 its 13 decisions was simulated at 20 ps; at 0.1 ns steps, the step that its own first version was
 found to need, two samples gave trip points 117 and 15 uV apart from those at 20 ps and took a
-fifth of the time. The bench now runs at 0.1 ns, the autozero deck holds four clocks and runs its
-fine phase for 0.5 us, and signoff runs half as many checks side by side as there are cores on a
-machine with more than four (``SIGNOFF_JOBS`` in the Makefile).
+fifth of the time. The bench now runs at 0.1 ns, and the model's autozero deck holds four clocks
+before FINE rises. For the next CI run, the autozero deck's fine phase was cut to 0.5 us (too short at
+ff_hot, see the section on the fine autozero deck above) and signoff ran half as many checks side by
+side as there are cores (``SIGNOFF_JOBS`` in the Makefile), which the next paragraph undoes.
+
+The CI run on 9eec9a8 (four checks side by side on 8 cores) took 3769 s and 215 CPU-minutes. Its
+command benches ran ngspice in their own folders, where signoff's start-up file, which holds ngspice
+to one thread, is not read, and there ngspice evaluated devices on two threads, the second spinning
+while it waited: the autozero deck of that ff_hot condition took 41.4 s of CPU in 22.0 s, and with
+``.options num_threads=1`` 25.2 s in 25.6 s, with the same reading. The conversion decks, for a
+reason not looked into, ran on one thread either way (the demo bench at tt, 153 s and 169 s of CPU in
+two runs, code 52 and fractional code 59.813 in both). Eight copies of that conversion's deck run
+side by side on the 8 cores took 135 to 139 s of CPU each, no more than one alone, so the extra CPU
+time that eight runs side by side had cost before came from the spinning threads. Each configuration
+now sets ``num_threads=1`` for every simulation in its [spice] table, signoff runs as many checks
+side by side as there are cores, and the production trim's eight readings, the longest chain of
+conversions in CI (the trim bench at each corner and the transfer bench at tt), run two side by side.
+

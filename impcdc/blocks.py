@@ -298,7 +298,9 @@ PIN_DELAY = 0.3e-9
 FIRST_EDGE = 50.25e-9
 AUTOZERO_C1 = 4.2e-12
 AUTOZERO_BELOW = 1.0e-3
-AUTOZERO_RUN = 0.5e-6
+# a time-out only: the deck stops at the first evaluation that reads high after FINE rises. At 85 C
+# and 1.98 V (ff) the staircase needed more than 0.5 us to reach the extracted comparator's trip.
+AUTOZERO_RUN = 2.0e-6
 
 # The front end as in the fine autozero, with the logic's pins driven from the bench. After the
 # reset, S1 takes a reference just long enough to leave SOUT 1 mV below the comparator's threshold,
@@ -306,7 +308,8 @@ AUTOZERO_RUN = 0.5e-6
 # puts VREFN on R for its width. DBLEN rises with the end of the reset, as in the logic's WAKE,
 # because the first evaluations after it can read high at any input. FINE stays high, and the
 # waveform gives the staircase's step and how long after SOUT crosses the threshold the first
-# evaluation reads high. The latch resolves within its pulse only at 0.1 ns steps.
+# evaluation reads high; the run stops once CMP has risen to 90% of VDDD after FINE. The latch
+# resolves within its pulse only at 0.1 ns steps.
 AUTOZERO = """vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vdd}}
 """ + REFERENCES + """vclk clks 0 pulse(0 {{vdd}} 50n 0.5n 0.5n 15.125n 31.25n)
@@ -325,11 +328,14 @@ cpsvg svg 0 1p
 cpsout sout 0 1p
 xafe vdda 0 vddd 0 vcm vrefp vrefn svg scp sout clk refp refn fine s2on s3on s4svg dblen cmp cdc_afe
 xcmpload cmp 0 0 vddd vddd cmpin sky130_fd_sc_hd__buf_1
+* CMP as a share of VDDD from FINE's edge on, for the stop
+bdecided decided 0 v = time > {fine_edge:.6g} ? v(cmp) / v(vddd) : 0
 .ic v(s2on)={{vdd}} v(s3on)={{vdd}}
 
 .control
 set wr_singlescale
 set wr_vecnames
+stop when v(decided) > 0.9
 tran 0.1n {stop:.6g} 0 0.1n
 wrdata autozero.dat v(sout) v(vcm) v(cmp) v(xafe.pulse)
 .endc

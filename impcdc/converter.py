@@ -211,10 +211,10 @@ def average(time, wave, start, stop):
     return float(numpy.trapezoid(wave[window], time[window]) / (time[window][-1] - time[window][0]))
 
 
-def simulate(setups, prefix, temp=None, vdd=None, waves_too=False, trip=0.0):
+def simulate(setups, prefix, temp=None, vdd=None, waves_too=False, trip=0.0, workers=None):
     """Run each setup as its own ngspice job; returns a list of conversions per setup."""
     jobs = [(f"{prefix}{index}", deck(setup, f"{prefix}{index}", temp, vdd)) for index, setup in enumerate(setups)]
-    ngspice.run_all(jobs)
+    ngspice.run_all(jobs, workers)
     level = vdd if vdd is not None else float(os.environ["SIGNOFF_VDD"])
     results = []
     for (name, _), setup in zip(jobs, setups):

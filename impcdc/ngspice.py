@@ -96,14 +96,22 @@ def run(name, text):
     return log
 
 
+def side_by_side():
+    """How many ngspice runs a bench starts side by side: IMPCDC_JOBS, or 1."""
+    try:
+        return max(1, int(os.environ.get("IMPCDC_JOBS", "1")))
+    except ValueError:
+        raise SimulationError(f"IMPCDC_JOBS must be a whole number, not {os.environ['IMPCDC_JOBS']!r}") from None
+
+
 def run_all(jobs, workers=None):
-    """Run (name, text) decks, one at a time unless IMPCDC_JOBS allows more side by side.
+    """Run (name, text) decks, one at a time unless workers or IMPCDC_JOBS allow more side by side.
 
     signoff hands each command bench one core and runs as many benches as it has cores, so a bench
-    that starts more runs of its own overloads the machine, and each run then costs more CPU time.
-    Runs by hand outside signoff can set IMPCDC_JOBS.
+    that starts more runs of its own shares the machine's cores with the others. Runs by hand outside
+    signoff can set IMPCDC_JOBS.
     """
-    workers = workers or int(os.environ.get("IMPCDC_JOBS", "1"))
+    workers = workers or side_by_side()
     with ThreadPoolExecutor(max(1, workers)) as pool:
         return list(pool.map(lambda job: run(*job), jobs))
 

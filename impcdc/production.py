@@ -14,11 +14,14 @@ READ_OFFSET = 40
 REPEATS = 8
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
+# The readings are the longest chain of conversions in CI (the trim bench at each corner, the transfer
+# bench at tt), so they run two side by side, or as many as IMPCDC_JOBS allows if that is more.
+READ_JOBS = 2
 
 
 def trim_on_transistors(cg, prefix="read"):
     setups = [converter.Setup(converter.Sensor(kx, cg=cg), trim_gain=gain, trim_offset=READ_OFFSET) for kx in READ_STATES for gain in READ_GAINS]
-    results = converter.simulate(setups, prefix, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    results = converter.simulate(setups, prefix, temp=TRIM_TEMP, vdd=TRIM_VDD, workers=max(READ_JOBS, converter.ngspice.side_by_side()))
     rows = ["kx,trim_gain,trim_offset,code,err"]
     for setup, (conversion,) in zip(setups, results):
         rows.append(f"{setup.sensor.kx},{setup.trim_gain},{setup.trim_offset},{conversion.code},{conversion.err}")
@@ -33,7 +36,8 @@ def trim_on_transistors(cg, prefix="read"):
 def convert(kx, cg, result, prefix, temp=None, vdd=None, sout_start=None, trip=0.0):
     setups = [converter.Setup(converter.Sensor(value, cg=cg), trim_gain=result.trim_gain, trim_offset=result.trim_offset,
                               sout_start=sout_start) for value in kx]
-    return [conversions[0] for conversions in converter.simulate(setups, prefix, temp, vdd, trip=trip)]
+    workers = max(READ_JOBS, converter.ngspice.side_by_side())
+    return [conversions[0] for conversions in converter.simulate(setups, prefix, temp, vdd, trip=trip, workers=workers)]
 
 
 def model_readings(blocks, cg, rng, noise):

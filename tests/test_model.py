@@ -212,6 +212,24 @@ def test_autozero_reading(tmp_path, latency, slope):
     assert on_time == pytest.approx(slope * 15.625e-9 * blocks.AUTOZERO_C1 / CURRENT, rel=1e-3)
 
 
+def test_autozero_reading_of_a_run_stopped_at_the_decision(tmp_path):
+    # the deck stops as CMP reaches 90% of VDDD, before the 5 ns after the pulse at which it is read
+    import numpy
+    path = tmp_path / "autozero.dat"
+    lead = staircase(path, 80e-9)
+    table = numpy.loadtxt(path, skiprows=1)
+    risen = numpy.nonzero(table[:, 3] > 0.9 * 1.8)[0][0]
+    numpy.savetxt(path, table[:risen + 1], header="time v(sout) v(vcm) v(cmp) v(xafe.pulse)", comments="")
+    found, _ = blocks.autozero_reading(path, 100e-9, 0.0, CURRENT)
+    assert found == pytest.approx(lead - 15.625e-9 / 2, abs=0.2e-9)
+
+
+def test_autozero_deck_stops_at_the_first_decision_after_fine():
+    text, fine = blocks.autozero_deck(0.0, 0.0, 1e-6, 1e-6)
+    assert "stop when v(decided) > 0.9" in text
+    assert f"time > {fine + 0.5e-9:.6g} ?" in text
+
+
 def test_autozero_reading_missing_or_garbled(tmp_path):
     with pytest.raises(ngspice.SimulationError):
         blocks.autozero_reading(tmp_path / "absent.dat", 100e-9, 0.0, CURRENT)

@@ -158,7 +158,7 @@ results are recorded in doc/:
 | `make crossings` | each block's shortest bench and a trimmed conversion at Kx = -0.5 and +0.5 at the four crossings of benches/crossings.toml, on the drawn blocks | doc/crossings.txt |
 | `make layout` | the three blocks' layouts, into build/layout | |
 | `make flow` | the OpenROAD flow of the control logic, into build/flow | |
-| `make layout-png` | the layout picture | doc/cdc_intcore_layout.png |
+| `make layout-png` | the layout pictures | doc/cdc_intcore_layout.png, doc/cdc_comp_layout.png, doc/cdc_bias_layout.png |
 | `make model` | the model bench at typical | |
 
 ## Tools

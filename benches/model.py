@@ -13,7 +13,9 @@ LINEARITY = [step / 64 for step in range(-32, 33)]
 SEED = 20261224
 
 noise = blocks.noise(*TRIM)
-found = blocks.simulate([TRIM, *EXTREMES])
+# The block runs go three side by side: a planted fault's run of this bench at each corner comes
+# after every other check, when the machine has cores to spare.
+found = blocks.simulate([TRIM, *EXTREMES], workers=3)
 for parameters in found:
     print(f"# {parameters}")
 print(f"noise_integrator_lsb = {noise.integrator_lsb:.4f}")

@@ -287,7 +287,10 @@ bias drawn as well.
        and most CPU time is device evaluation. Command benches start one ngspice each (signoff hands
        each one core, and three each had overloaded the machine), the drawn blocks have fewer
        fingers (168 to 99 MOS instances in the core), and conversions run at a reltol of 3e-3,
-       which gave the same fractional code. No row, corner, seed or reading was dropped.
+       which gave the same fractional code. The block decks of the command benches had run
+       ngspice on two threads, the second spinning; every simulation now keeps to one, signoff
+       runs a check on each core, and the trim's readings run two side by side. No row, corner,
+       seed or reading was dropped.
      - CI's logged wall and CPU time (README).
    * - 30
      - The crossing record was made before the S2 well, S4 dummy and layout changes, on a

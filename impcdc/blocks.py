@@ -252,7 +252,8 @@ print step_sout step_scp
 
 
 # The comparator at its threshold: the preamp's offset and its lag (with the input filter) from the
-# operating point and the low-frequency phase, then the 64 MHz pulse's timing from a short run.
+# operating point and the low-frequency phase, then the 64 MHz pulse's timing from a short run at
+# 0.1 ns steps (20 ps steps moved the timings by 17 ps at most and took three times as long).
 # Only the preamp's lag counts, since the logic takes evaluation k whenever the latch has decided it.
 COMPARATOR = BIAS + """xmota iota iota 0 0 sky130_fd_pr__nfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 vclk clksrc 0 pulse(0 {vdd} 2n 0.5n 0.5n 15.125n 31.25n)
@@ -278,7 +279,7 @@ let comparator_lag = -cph(response[1])/(2*pi*100k)
 print comparator_offset comparator_lag low_gain
 * 5 mV apart, so that the latch never meets a balanced input
 alter vin dc=5m
-tran 20p 100n
+tran 0.1n 100n 0 0.1n
 let half = v(vdda)[0]/2
 meas tran t_edge when v(clk)=half rise=1 td=40n
 meas tran t_pulse when v(pulse)=half rise=1 td=t_edge
@@ -487,19 +488,21 @@ def jobs(temp, vdd, prefix):
 DYNAMIC = ("resistor", "transition")
 
 
-def simulate(conditions, prefix="blocks", autozero=True, shared_dynamics=False):
+def simulate(conditions, prefix="blocks", autozero=True, shared_dynamics=False, workers=None):
     """Blocks at each (temp, vdd): the decks of every condition, then the autozero deck of each,
     which starts from the OTA's offset and the comparator's threshold that the first decks give.
 
     With shared_dynamics, the resistor and transition decks run at the first condition alone and
     serve every condition. Without the autozero deck, the comparator's threshold on the fine
-    staircase is its static one and a fine pulse charges for the doubler's pulse width.
+    staircase is its static one and a fine pulse charges for the doubler's pulse width. workers
+    runs that many decks side by side, IMPCDC_JOBS's number if that is more.
     """
+    workers = max(workers or 1, ngspice.side_by_side())
     work = []
     for index, (temp, vdd) in enumerate(conditions):
         skip = DYNAMIC if shared_dynamics and index else ()
         work += [job for job in jobs(temp, vdd, f"{prefix}{index}") if job[0].rsplit("_", 1)[1] not in skip]
-    logs = ngspice.run_all(work)
+    logs = ngspice.run_all(work, workers)
     mine = [{name.rsplit("_", 1)[1]: log for (name, _), log in zip(work, logs) if name.startswith(f"{prefix}{index}_")}
             for index in range(len(conditions))]
     if shared_dynamics:
@@ -515,7 +518,7 @@ def simulate(conditions, prefix="blocks", autozero=True, shared_dynamics=False):
             text, fine = autozero_deck(vos, threshold, i1, i2)
             starts.append((fine, threshold, i2))
             decks.append((f"{prefix}{index}_autozero", ngspice.deck("impcdc model block autozero", text, PARENTS, temp, vdd)))
-        ngspice.run_all(decks)
+        ngspice.run_all(decks, workers)
         for (name, _), start in zip(decks, starts):
             readings.append(autozero_reading(ngspice.work_folder() / name / "autozero.dat", *start))
     else:

@@ -36,7 +36,8 @@ def trim_on_transistors(cg, prefix="read"):
 def convert(kx, cg, result, prefix, temp=None, vdd=None, sout_start=None, trip=0.0):
     setups = [converter.Setup(converter.Sensor(value, cg=cg), trim_gain=result.trim_gain, trim_offset=result.trim_offset,
                               sout_start=sout_start) for value in kx]
-    workers = max(READ_JOBS, converter.ngspice.side_by_side())
+    # the conversions at each point are independent, so they all go side by side
+    workers = max(len(setups), converter.ngspice.side_by_side())
     return [conversions[0] for conversions in converter.simulate(setups, prefix, temp, vdd, trip=trip, workers=workers)]
 
 

@@ -196,11 +196,12 @@ clock. CODE and ERR hold until the next REPORT, and RST_N clears all three.
 Electrical characteristics
 --------------------------
 
-Every figure comes from one whole CI run (``.ci/run`` on a clean clone of commit fa1112a, 4447 s), as
+Every figure comes from one whole CI run (``.ci/run`` on a clean clone of commit CIREF, CIWALL s), as
 recorded in the Results section of the project overview. Each figure is the worst over the corners where its row runs (tt at 27 C
 and 1.8 V, ss_cold at -40 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and
-C). The Source column reads "extracted core" where the bench simulates the extracted integrator core
-with the rest of the converter as schematics, and "schematic" where every block is a schematic.
+C). The Source column reads "extracted blocks" where the bench simulates the extracted integrator
+core, comparator and bias with the kit's interface cells as schematics, names the extracted block
+where a bench holds one alone, and reads "schematic" where every block is a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -214,57 +215,63 @@ with the rest of the converter as schematics, and "schematic" where every block 
      - Run
    * - error_after_trim
      - -2 to +2 LSB
-     - 1 LSB (code 129 at Kx = +0.5)
+     - 1 LSB (code 129 at Kx = +0.5, TRIM_GAIN 94, TRIM_OFFSET 21)
      - ff_hot
-     - extracted core
+     - extracted blocks
      - CI run, trim bench
    * - transfer_typical
      - -2 to +2 LSB
-     - 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 156, TRIM_OFFSET 23)
+     - 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 160, TRIM_OFFSET 24)
      - tt
-     - extracted core
+     - extracted blocks
      - CI run, transfer bench
    * - transfer_bend (own row)
      - -0.5 to +0.5 LSB
-     - -0.282 LSB (fractional codes -121.84, 5.89 and 133.34)
+     - -0.362 LSB (fractional codes to the comparator's trip -121.31, 6.86 and 134.67)
      - tt
-     - extracted core
+     - extracted blocks
      - CI run, transfer bench
    * - noise
      - at most 0.4 LSB rms
-     - 0.258 LSB rms, an estimate from .noise
+     - 0.233 LSB rms, an estimate from .noise
      - ff_hot
-     - extracted core
+     - extracted blocks, R's schematic
      - CI run, noise bench
    * - phase_margin
      - at least 60 deg
-     - 70.8 deg
+     - 72.0 deg
      - ss_cold
-     - extracted core
+     - extracted core and bias
      - CI run, stability bench
    * - core_phase_margin (own row)
      - at least 60 deg
-     - 70.8 deg
+     - 72.0 deg
      - ss_cold
-     - extracted core alone
+     - extracted core
      - CI run, the core's configuration
-   * - startup
+   * - comparator_noise
+     - at most 0.4 LSB rms
+     - 0.172 LSB rms, an estimate from .noise
+     - ff_hot
+     - extracted comparator
+     - CI run, the comparator's configuration
+   * - startup, bias_startup
      - at most 5 us
      - 0 us after the 100 us supply ramp reaches 95%
      - all
-     - schematic
+     - extracted bias
      - CI run, startup bench
    * - conversion_time
      - at most 25 us
-     - 22.11 us (20.86 us at tt)
+     - 20.70 us (20.58 us at tt)
      - ff_hot
-     - extracted core
+     - extracted blocks
      - CI run, conversion bench
    * - supply_current
      - at most 220 uA
-     - 200.1 uA while converting, logic included
+     - 203.7 uA while converting, logic included
      - tt
-     - extracted core
+     - extracted blocks
      - CI run, current bench
    * - logic_bench
      - 0 failures
@@ -280,83 +287,83 @@ with the rest of the converter as schematics, and "schematic" where every block 
      - CI run, switches bench
    * - ota_headroom (own row)
      - at least 50 mV
-     - 151.1 mV (156.1 mV at tt, -40 C, 1.62 V)
+     - 149.9 mV (155.4 mV at tt, -40 C, 1.62 V)
      - ss_cold
-     - schematic
+     - OTA schematic, extracted bias
      - CI run, ota_headroom bench
    * - ota_gain (own row)
      - at least 80 dB
      - 90.5 dB
      - ff_hot
-     - schematic
+     - OTA schematic, extracted bias
      - CI run, ota_headroom bench
    * - ota_psrr (own row)
      - at least 75 dB
      - 107.0 dB
      - ff_hot
-     - schematic
+     - OTA schematic, extracted bias
      - CI run, ota_headroom bench
    * - preamp_headroom (own row)
      - at least 50 mV
-     - 137.3 mV (156.8 mV at tt, -40 C, 1.62 V)
+     - 137.6 mV (156.3 mV at tt, -40 C, 1.62 V)
      - ss_cold
-     - schematic
+     - extracted blocks
      - CI run, preamp_headroom bench
    * - preamp_gain (own row)
      - at least 10
-     - 12.7
+     - 12.9
      - ff_hot
-     - schematic
+     - extracted blocks
      - CI run, preamp_headroom bench
    * - plate_settling (own row)
      - at most 25 uV
-     - 0.409 uV
+     - 0.338 uV
      - ss_cold
-     - extracted core
+     - extracted blocks
      - CI run, trim bench
    * - autozero_mismatch_errors (own row)
      - ERR 0 in every sample
      - ERR 0 in 4 of 4 samples
      - tt
-     - extracted core
+     - extracted blocks
      - CI run, demo bench
    * - autozero_directions (own row)
      - 0.25 to 0.75 of the samples ramp up
-     - 3 of 4 ramped up
+     - 2 of 4 ramped up
      - tt
-     - extracted core
+     - extracted blocks
      - CI run, demo bench
    * - ota_offset_drift (own row)
      - at most 60 uV in each of 20 seeds
-     - 31.9 uV (seed 10)
+     - 25.1 uV (seed 5)
      - tt
      - schematic
      - CI run, ota_offset bench
    * - autozero_reach (own row)
      - at most 64 clocks in each of 20 seeds
-     - 13.2 clocks (seed 3)
+     - 15.3 clocks (seed 12)
      - tt
-     - schematic
+     - OTA schematic, extracted comparator and bias
      - CI run, autozero_reach bench
    * - rail_start_high (own row)
      - ERR 0
      - 0
      - all
-     - extracted core
+     - extracted blocks
      - CI run, trim bench
    * - rail_start_low (own row)
      - ERR 0
      - 0
      - all
-     - extracted core
+     - extracted blocks
      - CI run, conversion bench
 
 The logic's flow rows are met in the same run: the worst slack is 0.128 ns (hold at the fast corner)
 and the routed layout has no routing or antenna violation.
 
 The model rows come from the model bench at each corner, the mismatch bench (20 samples at tt) and
-the agreement bench of the same run, on block simulations of the extracted core with the other
-blocks as schematics. Each error is the mean of 32 conversions less 256·Kx, the worst over Cg = 0
+the agreement and transfer benches of the same run, on block simulations of the extracted core,
+comparator and bias. Each error is the mean of 32 conversions less 256·Kx, the worst over Cg = 0
 and 1 pF, Kx = -0.5, 0 and +0.5 and the five supply and temperature conditions of the model bench.
 
 .. list-table::
@@ -369,35 +376,35 @@ and 1 pF, Kx = -0.5, 0 and +0.5 and the five supply and temperature conditions o
      - Where
    * - error_after_trim_model
      - -2 to +2 LSB
-     - 1.156 LSB (-1.031 to 1.156 over the corners)
+     - 1.000 LSB (-0.906 to +1.000 over the corners)
      - ss_cold
    * - inl (stretch)
      - at most 0.5 LSB
-     - 0.232 LSB
-     - ss_cold
+     - 0.221 LSB
+     - ff_hot
    * - residual_offset
      - -0.75 to +0.75 LSB in each of 20 seeds
-     - 0.297 LSB (-0.125 to 0.297)
-     - tt, sample 20
+     - 0.391 LSB (-0.094 to +0.391)
+     - tt, sample 8
    * - offset_before_trim (stretch)
      - reported, 20 seeds
-     - -12.45 to +20.48 LSB at TRIM_GAIN 64, TRIM_OFFSET 0
+     - -12.16 to +20.77 LSB at TRIM_GAIN 64, TRIM_OFFSET 0
      - tt
    * - mismatch_error_extremes (own row)
      - -2 to +2 LSB in each of 20 seeds
-     - -2.000 LSB at Kx = -0.5
-     - tt, sample 11
+     - 1.156 LSB (-0.906 to +1.156)
+     - tt, sample 3
    * - model_agreement
      - -1 to +1 LSB
-     - -1.053 LSB (model 56.37, transistors 57.43), not met
+     - +0.101 LSB (model 59.913, transistors 59.813)
      - tt
    * - model_agreement_states (own row)
      - -1 to +1 LSB
-     - -2.094, -1.363 and -0.812 LSB at Kx = -0.5, 0 and +0.5, not met
+     - -0.575, -0.391 and -0.027 LSB at Kx = -0.5, 0 and +0.5
      - tt
 
-The two agreement rows are open items. Their attempts and what is known of the remaining
-difference are in the design notes (section Model against the transistors).
+Both agreement rows are met. Their attempts and what is known of the remaining difference are in
+the design notes (sections Model against the transistors and its continuation).
 
 Production trim
 ---------------

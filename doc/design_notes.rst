@@ -1009,3 +1009,13 @@ now sets ``num_threads=1`` for every simulation in its [spice] table, signoff ru
 side by side as there are cores, and the production trim's eight readings, the longest chain of
 conversions in CI (the trim bench at each corner and the transfer bench at tt), run two side by side.
 
+The CI run on f1093d1 with these changes took 2162 s (the converter's spec checks 1632 s, its planted
+faults 491 s) and 216.5 CPU-minutes of user time, all rows met. The faults ran after every other
+check, two model bench runs at a time, each with its block decks one after another. On 801bb53 the
+model bench ran its decks three side by side and a trimmed bench its points all at once, and the
+comparator deck timed the pulse at 0.1 ns steps: the faults took 204 s, but the spec checks 1832 s,
+and the run 2074 s and 243.6 CPU-minutes of user time, over the 240 that CI may take. With more runs
+than cores for much of the spec checks, the same conversions took about an eighth more CPU time. A
+bench now starts a run beside its first only while the ngspice runs on the machine, its own
+included, are fewer than the cores.
+

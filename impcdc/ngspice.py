@@ -3,6 +3,8 @@
 import os
 import re
 import subprocess
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -104,16 +106,51 @@ def side_by_side():
         raise SimulationError(f"IMPCDC_JOBS must be a whole number, not {os.environ['IMPCDC_JOBS']!r}") from None
 
 
+def other_runs():
+    """ngspice processes running on the machine that this bench did not start."""
+    count = 0
+    for entry in os.listdir("/proc"):
+        if entry.isdigit():
+            try:
+                with open(f"/proc/{entry}/stat") as stream:
+                    stat = stream.read()
+            except OSError:
+                continue
+            name, rest = stat[stat.find("(") + 1:stat.rfind(")")], stat[stat.rfind(")") + 2:].split()
+            count += name == "ngspice" and int(rest[1]) != os.getpid()
+    return count
+
+
 def run_all(jobs, workers=None):
     """Run (name, text) decks, one at a time unless workers or IMPCDC_JOBS allow more side by side.
 
-    signoff hands each command bench one core and runs as many benches as it has cores, so a bench
-    that starts more runs of its own shares the machine's cores with the others. Runs by hand outside
-    signoff can set IMPCDC_JOBS.
+    signoff hands each command bench one core and runs as many benches as it has cores. A bench
+    always has one run going, and starts another beside it only while fewer ngspice runs than cores
+    are running on the machine, because a machine with more runs than cores took about an eighth
+    more CPU time for the same runs (design notes). Runs by hand outside signoff can set IMPCDC_JOBS.
     """
-    workers = workers or side_by_side()
-    with ThreadPoolExecutor(max(1, workers)) as pool:
-        return list(pool.map(lambda job: run(*job), jobs))
+    workers = max(1, workers or side_by_side())
+    if workers == 1:
+        return [run(*job) for job in jobs]
+    cores = os.cpu_count() or 1
+    lock = threading.Lock()
+    going = [0]
+
+    def start(job):
+        while True:
+            with lock:
+                if going[0] == 0 or other_runs() + going[0] < cores:
+                    going[0] += 1
+                    break
+            time.sleep(1)
+        try:
+            return run(*job)
+        finally:
+            with lock:
+                going[0] -= 1
+
+    with ThreadPoolExecutor(workers) as pool:
+        return list(pool.map(start, jobs))
 
 
 def values(log):

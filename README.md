@@ -80,53 +80,55 @@ transfer bench also prints the model's fractional codes beside its three transis
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit fa1112a with an
-empty HOME, 4447 s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. It ended SIGNOFF
-PASS for the drawn core and SIGNOFF OPEN for the converter, whose only failing rows are the two in
-signoff/pending, and all four planted faults were caught. Each figure is the worst over the corners
-where its row runs. The trim, transfer, conversion, current, demo, noise, stability, model, mismatch
-and agreement benches simulate the extracted integrator core with the rest of the converter as
-schematics, and the other rows stand on schematics alone. signoff's table calls every converter row
-"schematic", because cdc_bias, the comparator and the interface cells are not drawn. Model rows come
-from the model on block simulations of that run.
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit CIREF with an
+empty HOME, CIWALL s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. Every
+configuration ended SIGNOFF PASS, signoff/pending holds no row, and all four planted faults were
+caught. Each figure is the worst over the corners where its row runs. Every bench that holds the
+integrator core, the comparator or the bias simulates their extracted netlists; the benches of the
+OTA alone, S1 and the offset drift stand on schematics. signoff's table reads "met on the
+schematic" for most converter rows because their benches also list cells with no layout of their
+own: the kit's interface cells, and the core's schematic children where a bench's noise decks
+simulate them. Model rows come from the model on block simulations of that run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| error_after_trim | -2 to +2 LSB | 1 LSB (code 129 at Kx = +0.5 after the trim at 27 C and 1.8 V) | ff_hot |
-| transfer_typical | -2 to +2 LSB | 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 156, TRIM_OFFSET 23) | tt |
-| transfer_bend (own) | -0.5 to +0.5 LSB | -0.282 LSB (fractional codes -121.84, 5.89, 133.34) | tt |
-| error_after_trim_model | -2 to +2 LSB | 1.156 LSB (model, five supply and temperature conditions, Cg = 0 and 1 pF) | ss_cold |
-| residual_offset | -0.75 to +0.75 LSB in 20 seeds | 0.297 LSB (model) | tt, sample 20 |
-| offset_before_trim (stretch) | reported | -12.45 to +20.48 LSB (model, TRIM_GAIN 64, TRIM_OFFSET 0) | tt |
-| inl (stretch) | at most 0.5 LSB | 0.232 LSB (model) | ss_cold |
-| mismatch_error_extremes (own) | -2 to +2 LSB in 20 seeds | -2.000 LSB (model, Kx = -0.5) | tt, sample 11 |
-| model_agreement | -1 to +1 LSB | -1.053 LSB (model 56.37, transistors 57.43), not met (pending) | tt |
-| model_agreement_states (own) | -1 to +1 LSB | -2.094, -1.363, -0.812 LSB at Kx = -0.5, 0, +0.5, not met (pending) | tt |
-| noise | at most 0.4 LSB | 0.258 LSB rms, an estimate from .noise | ff_hot |
-| phase_margin | at least 60 deg | 70.8 deg | ss_cold |
-| core_phase_margin (drawn core alone) | at least 60 deg | 70.8 deg | ss_cold |
-| startup | at most 5 us | 0 us after the 100 us ramp reaches 95% | all |
-| conversion_time | at most 25 us | 22.11 us (20.86 us at tt) | ff_hot |
-| supply_current | at most 220 uA | 200.1 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
+| error_after_trim | -2 to +2 LSB | 1 LSB (code 129 at Kx = +0.5 after the trim at 27 C and 1.8 V, TRIM_GAIN 94, TRIM_OFFSET 21) | ff_hot |
+| transfer_typical | -2 to +2 LSB | 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 160, TRIM_OFFSET 24) | tt |
+| transfer_bend (own) | -0.5 to +0.5 LSB | -0.362 LSB (fractional codes to the comparator's trip -121.31, 6.86, 134.67; -1.056 LSB counted to VCM) | tt |
+| error_after_trim_model | -2 to +2 LSB | 1.000 LSB (model, -0.906 to +1.000 over five supply and temperature conditions, Cg = 0 and 1 pF) | ss_cold |
+| residual_offset | -0.75 to +0.75 LSB in 20 seeds | 0.391 LSB (model) | tt, sample 8 |
+| offset_before_trim (stretch) | reported | -12.16 to +20.77 LSB (model, TRIM_GAIN 64, TRIM_OFFSET 0) | tt |
+| inl (stretch) | at most 0.5 LSB | 0.221 LSB (model) | ff_hot |
+| mismatch_error_extremes (own) | -2 to +2 LSB in 20 seeds | 1.156 LSB (model, -0.906 to +1.156) | tt, sample 3 |
+| model_agreement | -1 to +1 LSB | +0.101 LSB (model 59.913, transistors 59.813) | tt |
+| model_agreement_states (own) | -1 to +1 LSB | -0.575, -0.391, -0.027 LSB at Kx = -0.5, 0, +0.5 | tt |
+| noise | at most 0.4 LSB | 0.233 LSB rms, an estimate from .noise | ff_hot |
+| phase_margin | at least 60 deg | 72.0 deg | ss_cold |
+| core_phase_margin (drawn core alone) | at least 60 deg | 72.0 deg | ss_cold |
+| comparator_noise (drawn comparator alone) | at most 0.4 LSB | 0.172 LSB rms | ff_hot |
+| startup, bias_startup (drawn bias alone) | at most 5 us | 0 us after the 100 us ramp reaches 95% | all |
+| conversion_time | at most 25 us | 20.70 us (20.58 us at tt) | ff_hot |
+| supply_current | at most 220 uA | 203.7 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
 | logic_bench | 0 failures | 0 | |
 | flow_slack | at least 0 ns | 0.128 ns, removal of the internal reset | fast corner |
 | flow_violations | at most 0 | 0 routing DRC and antenna violations | |
-| reference_switch (own) | at most 1000 Ohm | 712.5 Ohm | ss_cold |
-| ota_headroom (own) | at least 50 mV | 151.1 mV; 156.1 mV at tt, -40 C, 1.62 V | ss_cold |
-| ota_gain, ota_psrr (own) | at least 80 dB, 75 dB | 90.5 dB, 107.0 dB | ff_hot |
-| preamp_headroom (own) | at least 50 mV | 137.3 mV; 156.8 mV at tt, -40 C, 1.62 V | ss_cold |
-| preamp_gain (own) | at least 10 | 12.7 | ff_hot |
-| plate_settling (own) | at most 25 uV | 0.409 uV | ss_cold |
-| autozero_mismatch_errors, autozero_directions (own) | ERR 0 in every sample; share up 0.25 to 0.75 | ERR 0 in 4 of 4 samples; 3 of 4 ramped up | tt |
-| ota_offset_drift (own) | at most 60 uV in each of 20 seeds | 31.9 uV | tt, sample 10 |
-| autozero_reach (own) | at most 64 clocks in each of 20 seeds | 13.2 clocks | tt, sample 3 |
+| reference_switch (own) | at most 1000 Ohm | 712.5 Ohm (schematic) | ss_cold |
+| ota_headroom (own) | at least 50 mV | 149.9 mV; 155.4 mV at tt, -40 C, 1.62 V (OTA schematic) | ss_cold |
+| ota_gain, ota_psrr (own) | at least 80 dB, 75 dB | 90.5 dB, 107.0 dB (OTA schematic) | ff_hot |
+| preamp_headroom (own) | at least 50 mV | 137.6 mV; 156.3 mV at tt, -40 C, 1.62 V | ss_cold |
+| preamp_gain (own) | at least 10 | 12.9 | ff_hot |
+| plate_settling (own) | at most 25 uV | 0.338 uV | ss_cold |
+| autozero_mismatch_errors, autozero_directions (own) | ERR 0 in every sample; share up 0.25 to 0.75 | ERR 0 in 4 of 4 samples; 2 of 4 ramped up | tt |
+| ota_offset_drift (own) | at most 60 uV in each of 20 seeds | 25.1 uV (schematic) | tt, sample 5 |
+| autozero_reach (own) | at most 64 clocks in each of 20 seeds | 15.3 clocks | tt, sample 12 |
 | rail_start_high, rail_start_low (own) | ERR 0 | 0 | |
 
-The drawn core measures 52,735 um2 with 1,914 fF of extracted wiring, passes DRC in KLayout and
-Magic and LVS with 96 devices and 14 ports (`signoff run signoff/cdc_intcore.toml`). Its picture is
-doc/cdc_intcore_layout.png. The drawn bias measures 2,118 um2 with 192 fF of extracted wiring, passes
-DRC in KLayout and Magic and LVS with 10 devices and 4 ports, and starts within the 5 us of its row at
-every corner (`signoff run signoff/cdc_bias.toml`).
+The drawn core measures 29,152 um2 with 1,718 fF of extracted wiring and passes DRC in KLayout and
+Magic and LVS with 97 devices and 14 ports (`signoff run signoff/cdc_intcore.toml`). The drawn
+comparator measures 25,404 um2 with 824 fF of wiring, 84 devices and 9 ports (`signoff run
+signoff/cdc_comp.toml`), and the drawn bias 2,118 um2 with 192 fF, 10 devices and 4 ports (`signoff
+run signoff/cdc_bias.toml`), both clean in the same checks. Their pictures are
+doc/cdc_intcore_layout.png, doc/cdc_comp_layout.png and doc/cdc_bias_layout.png.
 
 The control logic is placed and routed by the kit's OpenROAD flow (`make flow`, configuration and SDC
 in flow/cdc_ctrl), which repairs timing at a slow corner (ss, -40 C, 1.60 V) and a fast one (ff, -40 C,
@@ -170,14 +172,15 @@ sign-off command `signoff`, which judges the benches against the specification's
 blocks' DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items in signoff/pending.
 
-The last whole CI run took 4447 s on 8 cores, against the 30 minutes that CI aims at. Most of it is
-the 49 transistor conversions of the trim, transfer, conversion, current, demo and agreement benches,
-which signoff runs side by side with three ngspice jobs each, so that about 16 ngspice runs share the
-8 cores. Under that load one reading took about 13 minutes of CPU. The model and mismatch benches add
-block runs only (about 1 and 25 CPU-minutes). One extracted conversion at ss_cold (TRIM_GAIN 255,
-Kx = -0.5, Cg = 1 pF, from SOUT = 0 after a 5 us power-on reset) took about 9 minutes of wall time
-alone in `signoff sim signoff/impcdc.toml conversion --corner ss_cold`. A single ngspice run has no
-time limit of its own, and each converting bench allows 150 to 180 minutes.
+The CI run of the Results section took CIWALL s of wall time on 8 cores and CIUSER CPU-minutes of
+user time (CISYS of system time), as `.ci/run` prints at its end. signoff runs as many checks side by
+side as the machine has cores (`SIGNOFF_JOBS` in the Makefile), every ngspice run keeps to one thread,
+and only the production trim's readings, the model bench's block runs and a trimmed bench's points
+start more than one ngspice run of their own. Most of the time goes into 47 transistor conversions
+(the trim bench's 27, the transfer bench's 11, and the conversion, demo, current and agreement
+benches). One conversion at tt (Kx = +0.25, `make convert` on a clean clone, alone on the machine)
+took CONVCPU s of CPU time for a 13.4 us conversion on the extracted core, comparator and bias. A
+single ngspice run has no time limit of its own, and each converting bench allows 150 to 180 minutes.
 
 ## Files
 

@@ -896,6 +896,13 @@ Model against the transistors, continued
    T2 as the logic had run them, gave a fractional code of 57.38, and without the comparator running
    in T2 57.32, so the comparator's kickback in T2 moves the code by 0.06 LSB. That deck's SOUT
    after the fine autozero settled 0.88 mV above VCM, against 0.72 mV in the model of that time.
+#. +0.10 LSB on the redrawn core with the comparator and bias drawn, once the comparator's
+   threshold on the staircase counted in T2 as well (CI run on CIREF: transistors 59.813, model
+   59.913). The transfer bench's three points gave -0.575, -0.391 and -0.027 LSB at Kx = -0.5, 0
+   and +0.5, so both agreement rows are met, and the half-LSB aim is met except at Kx = -0.5, by
+   0.075 LSB. The model's code falls below the transistors' as Kx falls, that is as T2 lengthens,
+   which suggests a term of T2's slope more than a fixed latency; this was not traced further, and
+   no further attempt was made.
 
 The autozero deck runs the front end through the fine autozero from 1 mV below the comparator's
 threshold, with FINE held high, and reads how long after SOUT's staircase crosses the threshold the

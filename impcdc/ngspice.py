@@ -137,12 +137,16 @@ def run_all(jobs, workers=None):
     going = [0]
 
     def start(job):
+        # A run beside the first waits a few seconds before it looks, so that the runs of benches
+        # that signoff started at the same moment are already counted.
+        looked = False
         while True:
             with lock:
-                if going[0] == 0 or other_runs() + going[0] < cores:
+                if going[0] == 0 or looked and other_runs() + going[0] < cores:
                     going[0] += 1
                     break
-            time.sleep(1)
+            time.sleep(1 if looked else 5)
+            looked = True
         try:
             return run(*job)
         finally:

@@ -28,29 +28,31 @@ def counting_run(log):
     return run, state
 
 
-def test_runs_side_by_side_on_an_idle_machine(monkeypatch):
+def most_side_by_side(monkeypatch, others, count=6, workers=3):
+    """Runs count stand-in jobs on an 8-core machine with others ngspice runs of other benches."""
     log = []
     run, state = counting_run(log)
+    real_sleep = time.sleep
     monkeypatch.setattr(ngspice, "run", run)
-    monkeypatch.setattr(ngspice, "other_runs", lambda: 0)
+    monkeypatch.setattr(ngspice, "other_runs", lambda: others)
     monkeypatch.setattr(os, "cpu_count", lambda: 8)
-    jobs = [(f"job{index}", f"text{index}") for index in range(6)]
-    assert ngspice.run_all(jobs, 3) == [text for _, text in jobs]
-    assert state["most"] == 3
+    # the bench's one-second wait for a free core, shortened
+    monkeypatch.setattr(ngspice.time, "sleep", lambda seconds: real_sleep(min(seconds, 0.01)))
+    jobs = [(f"job{index}", f"text{index}") for index in range(count)]
+    assert ngspice.run_all(jobs, workers) == [text for _, text in jobs]
+    return state["most"]
+
+
+def test_runs_side_by_side_on_an_idle_machine(monkeypatch):
+    assert most_side_by_side(monkeypatch, others=0) == 3
 
 
 def test_one_run_at_a_time_on_a_full_machine(monkeypatch):
-    log = []
-    run, state = counting_run(log)
-    monkeypatch.setattr(ngspice, "run", run)
-    monkeypatch.setattr(ngspice, "other_runs", lambda: 8)
-    monkeypatch.setattr(os, "cpu_count", lambda: 8)
-    real_sleep = time.sleep
-    # the bench's one-second wait for a free core, shortened
-    monkeypatch.setattr(ngspice.time, "sleep", lambda seconds: real_sleep(min(seconds, 0.01)))
-    jobs = [(f"job{index}", f"text{index}") for index in range(4)]
-    assert ngspice.run_all(jobs, 3) == [text for _, text in jobs]
-    assert state["most"] == 1
+    assert most_side_by_side(monkeypatch, others=8) == 1
+
+
+def test_runs_fill_the_free_cores_only(monkeypatch):
+    assert most_side_by_side(monkeypatch, others=6, workers=4) == 2
 
 
 def test_a_failed_run_is_raised(monkeypatch):

@@ -380,7 +380,7 @@ and 1 pF, Kx = -0.5, 0 and +0.5 and the five supply and temperature conditions o
      - ss_cold
    * - inl (stretch)
      - at most 0.5 LSB
-     - 0.221 LSB
+     - 0.202 LSB
      - ff_hot
    * - residual_offset
      - -0.75 to +0.75 LSB in each of 20 seeds
@@ -495,7 +495,7 @@ their captions into build/datasheet and then draws them with scripts/datasheet_p
 
    One transistor conversion at tt, 27 C and 1.8 V, Kx = +0.25, Cg = 0, TRIM_GAIN 64 and
    TRIM_OFFSET 0 (untrimmed), every drawn block extracted (``signoff sim signoff/impcdc.toml demo
-   --corner tt --samples 0``). It gave CODE 52 with ERR low, a fractional code of 59.813 from SOUT's
+   --corner tt --samples 0``). It gave CODE 53 with ERR low, a fractional code of 59.886 from SOUT's
    crossing of VCM, and 13.369 us from START to DONE. The coarse autozero ramped up (REFN), and T1
    and T2 are named where REFP and REFN are held.
 

@@ -777,7 +777,11 @@ capacitors, the doubler's n and p rows, the latch's rows, a VSSA track, the prea
 sinks, and a band that holds the bandwidth capacitor, the input pair in its own well on TAIL, the tail
 mirror, the followers and the two input filters. CLK, EN, PULSE and CMP leave at the bottom edge, INP,
 INN and IBIAS at the top edge, and VDDA and VSSA run as trunks along the left edge. Every port is
-labelled on metal 4. PULSE never enters the latch, because the latch's clock inverter sits in the
+reached on metal 4 and labelled on a metal 3 pad of 0.42 by 0.6 um at the edge, the layer of the
+core's and the bias's ports; the first drawing labelled them on metal 4, and a 0.42 um square of
+metal 3 broke its least area (``signoff run signoff/cdc_comp.toml``, DRC). The pads added 0.6 fF of
+wiring (824.3 to 824.9 fF), and the demo conversion at tt went from code 52 and fractional code
+59.813 to 53 and 59.886 (``make datasheet-plots``, extracted blocks). PULSE never enters the latch, because the latch's clock inverter sits in the
 doubler's rows, and the preamp outputs reach the latch's input gates from above, on the far side of its
 p row and well strip, so the latch's clock and the doubler's nodes stay below that supply.
 
@@ -1025,4 +1029,22 @@ and the run 2074 s and 243.6 CPU-minutes of user time, over the 240 that CI may 
 than cores for much of the spec checks, the same conversions took about an eighth more CPU time. A
 bench now starts a run beside its first only while the ngspice runs on the machine, its own
 included, are fewer than the cores.
+
+With that rule the CI run on c652f91 took 2172 s (spec checks 1939 s, faults 188 s) and 224.9
+CPU-minutes of user time, with the same figures as on 801bb53; on 10ad459, where a bench's second run
+first waits a few seconds so that benches started together count each other, it took 2240 s and
+222.4 CPU-minutes, again with the same figures. The aim of 30 minutes on 8 cores is not met. Its floor is the CPU time over the
+cores, about 28 minutes, and the chains of conversions that depend on each other: the trim bench at
+each corner converts its eight readings and then its check, and the transfer bench its eight
+readings and then its three points, each reading 2.5 to 4 CPU-minutes.
+
+One conversion at tt (``signoff sim signoff/impcdc.toml demo --corner tt --samples 0``, alone on
+the machine, the conversion deck of 10ad459) took 153 and 169 s of CPU in two runs on the extracted
+core, comparator and bias, for 13.4 us, and 177 s for 14.2 us with the comparator and bias as
+schematics (a scratch copy of the configuration without their layout keys; code 53 and fractional
+code 58.376, against 52 and 59.813). Drawing the comparator and the bias changed a conversion's CPU
+time by less than the 10% by which two runs of the same deck differed. A trim reading at
+TRIM_GAIN 188 and Kx = -0.5 took 240 s alone, as its T1 and T2 are longer. ``make convert`` on a clean clone of 10ad459 with an
+empty HOME, alone on the machine, printed code 52 after 3 min 11 s, with 188 s of user time, the layout and
+logic builds included.
 

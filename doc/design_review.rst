@@ -289,8 +289,9 @@ bias drawn as well.
        fingers (168 to 99 MOS instances in the core), and conversions run at a reltol of 3e-3,
        which gave the same fractional code. The block decks of the command benches had run
        ngspice on two threads, the second spinning; every simulation now keeps to one, signoff
-       runs a check on each core, and the trim's readings run two side by side. No row, corner,
-       seed or reading was dropped.
+       runs a check on each core, and the trim's readings and the model's block runs go side by
+       side while a core is free. No row, corner, seed or reading was dropped. CI still takes
+       about 36 minutes on 8 cores against the aim of 30 (design notes).
      - CI's logged wall and CPU time (README).
    * - 30
      - The crossing record was made before the S2 well, S4 dummy and layout changes, on a

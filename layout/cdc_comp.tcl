@@ -412,7 +412,8 @@ foreach {chan net x} {shield VSSA 0.5 sinks VSSA 0.5 inputs VDDA 1.9} {
 paint_rect m4 0 0 1.0 $top
 paint_rect m4 1.4 0 2.4 $top
 
-# ports at the edges, all on m4: supplies at the left, clock side at the bottom, inputs at the top
+# ports at the edges, reached on m4 and labelled on m3 as in every block: supplies at the left,
+# clock side at the bottom, inputs at the top
 set ports {VDDA VSSA INP INN IBIAS CLK EN CMP PULSE}
 array set pins [list VDDA {1.9 0} VSSA {0.5 0} INP {101.5 top} INN {216.0 top} IBIAS {99.0 top sinks} \
     PULSE [list [centre XMB2N] 0 doubler] EN [list [centre XMENN] 0 doubler] \
@@ -426,7 +427,11 @@ foreach net $ports {
     }
     set y1 [expr {$edge eq "top" ? $top - 0.42 : 0}]
     paint_rect m4 [expr {$x - 0.21}] $y1 [expr {$x + 0.21}] [expr {$y1 + 0.42}]
-    label $net c m4
+    via3 $x [expr {$y1 + 0.21}]
+    # 0.6 um deep, for m3's least area
+    set y3 [expr {$edge eq "top" ? $top - 0.6 : 0}]
+    paint_rect m3 [expr {$x - 0.21}] $y3 [expr {$x + 0.21}] [expr {$y3 + 0.6}]
+    label $net c m3
     port make [expr {[lsearch $ports $net] + 1}]
 }
 

@@ -98,7 +98,7 @@ simulate them. Model rows come from the model on block simulations of that run.
 | error_after_trim_model | -2 to +2 LSB | 1.000 LSB (model, -0.906 to +1.000 over five supply and temperature conditions, Cg = 0 and 1 pF) | ss_cold |
 | residual_offset | -0.75 to +0.75 LSB in 20 seeds | 0.391 LSB (model) | tt, sample 8 |
 | offset_before_trim (stretch) | reported | -12.16 to +20.77 LSB (model, TRIM_GAIN 64, TRIM_OFFSET 0) | tt |
-| inl (stretch) | at most 0.5 LSB | 0.221 LSB (model) | ff_hot |
+| inl (stretch) | at most 0.5 LSB | 0.202 LSB (model) | ff_hot |
 | mismatch_error_extremes (own) | -2 to +2 LSB in 20 seeds | 1.156 LSB (model, -0.906 to +1.156) | tt, sample 3 |
 | model_agreement | -1 to +1 LSB | +0.101 LSB (model 59.913, transistors 59.813) | tt |
 | model_agreement_states (own) | -1 to +1 LSB | -0.575, -0.391, -0.027 LSB at Kx = -0.5, 0, +0.5 | tt |
@@ -176,11 +176,18 @@ The CI run of the Results section took CIWALL s of wall time on 8 cores and CIUS
 user time (CISYS of system time), as `.ci/run` prints at its end. signoff runs as many checks side by
 side as the machine has cores (`SIGNOFF_JOBS` in the Makefile), every ngspice run keeps to one thread,
 and only the production trim's readings, the model bench's block runs and a trimmed bench's points
-start more than one ngspice run of their own. Most of the time goes into 47 transistor conversions
-(the trim bench's 27, the transfer bench's 11, and the conversion, demo, current and agreement
-benches). One conversion at tt (Kx = +0.25, `make convert` on a clean clone, alone on the machine)
-took CONVCPU s of CPU time for a 13.4 us conversion on the extracted core, comparator and bias. A
-single ngspice run has no time limit of its own, and each converting bench allows 150 to 180 minutes.
+start a second ngspice run of their own, and only while the machine has fewer ngspice runs than
+cores. Most of the time goes into 47 transistor conversions (the trim bench's 27, the transfer
+bench's 11, and the conversion, demo, current and agreement benches). The aim of 30 minutes on 8
+cores is not met: the CPU time alone fills the 8 cores for about 28 minutes, and the trim and
+transfer benches each convert eight readings before their checks (design notes, section Simulation
+time of a conversion and CI's CPU time).
+
+One conversion at tt (Kx = +0.25, 13.4 us, on the extracted core, comparator and bias) took 153 and
+169 s of CPU time in two runs of `signoff sim signoff/impcdc.toml demo --corner tt --samples 0`
+alone on the machine. `make convert` on a clean clone with an empty HOME printed code 52 after
+3 min 11 s, with 188 s of user time, the layout and logic builds included. A single ngspice run has
+no time limit of its own, and each converting bench allows 150 to 180 minutes.
 
 ## Files
 

@@ -82,8 +82,8 @@ pytest:
 	python3 -m pytest -q tests
 
 # signoff runs as many checks side by side as there are cores. Each ngspice run keeps to one thread
-# ([spice] options in each configuration), and eight conversions side by side on eight cores took as
-# much CPU time each as one alone.
+# ([spice] options in each configuration), and eight conversions side by side on eight cores took no
+# more CPU time each (135 to 139 s) than one alone (153 and 169 s through the demo bench).
 SIGNOFF_JOBS ?= $(shell nproc)
 
 signoff:

@@ -196,7 +196,7 @@ clock. CODE and ERR hold until the next REPORT, and RST_N clears all three.
 Electrical characteristics
 --------------------------
 
-Every figure comes from one whole CI run (``.ci/run`` on a clean clone of commit CIREF, CIWALL s), as
+Every figure comes from one whole CI run (``.ci/run`` on a clean clone of commit c32b4fb, 2035 s), as
 recorded in the Results section of the project overview. Each figure is the worst over the corners where its row runs (tt at 27 C
 and 1.8 V, ss_cold at -40 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and
 C). The Source column reads "extracted blocks" where the bench simulates the extracted integrator
@@ -221,13 +221,13 @@ where a bench holds one alone, and reads "schematic" where every block is a sche
      - CI run, trim bench
    * - transfer_typical
      - -2 to +2 LSB
-     - 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 160, TRIM_OFFSET 24)
+     - 1 LSB (codes -128, 1, 128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 160, TRIM_OFFSET 24)
      - tt
      - extracted blocks
      - CI run, transfer bench
    * - transfer_bend (own row)
      - -0.5 to +0.5 LSB
-     - -0.362 LSB (fractional codes to the comparator's trip -121.31, 6.86 and 134.67)
+     - -0.421 LSB (fractional codes to the comparator's trip -121.22, 6.97 and 134.75)
      - tt
      - extracted blocks
      - CI run, transfer bench
@@ -263,13 +263,13 @@ where a bench holds one alone, and reads "schematic" where every block is a sche
      - CI run, startup bench
    * - conversion_time
      - at most 25 us
-     - 20.70 us (20.58 us at tt)
+     - 20.70 us (20.61 us at tt)
      - ff_hot
      - extracted blocks
      - CI run, conversion bench
    * - supply_current
      - at most 220 uA
-     - 203.7 uA while converting, logic included
+     - 203.4 uA while converting, logic included
      - tt
      - extracted blocks
      - CI run, current bench
@@ -317,7 +317,7 @@ where a bench holds one alone, and reads "schematic" where every block is a sche
      - CI run, preamp_headroom bench
    * - plate_settling (own row)
      - at most 25 uV
-     - 0.338 uV
+     - 0.337 uV
      - ss_cold
      - extracted blocks
      - CI run, trim bench
@@ -396,11 +396,11 @@ and 1 pF, Kx = -0.5, 0 and +0.5 and the five supply and temperature conditions o
      - tt, sample 3
    * - model_agreement
      - -1 to +1 LSB
-     - +0.101 LSB (model 59.913, transistors 59.813)
+     - +0.026 LSB (model 59.912, transistors 59.886)
      - tt
    * - model_agreement_states (own row)
      - -1 to +1 LSB
-     - -0.575, -0.391 and -0.027 LSB at Kx = -0.5, 0 and +0.5
+     - -0.845, -0.489 and -0.171 LSB at Kx = -0.5, 0 and +0.5
      - tt
 
 Both agreement rows are met. Their attempts and what is known of the remaining difference are in
@@ -548,6 +548,6 @@ The model leaves out the OTA's higher poles and slewing, the comparator's kickba
 the back-off and hold of the autozero (only the coarse phase's reach is checked), the power-on reset
 and rail starts, the supply current, and device mismatch, which only the mismatch bench adds. It is
 judged against transistor conversions at typical by the agreement bench and, at the transfer
-bench's three states, by the transfer bench itself. In the CI run above, the model read 1.05 LSB
-below the transistors at Kx = +0.25, and 2.09, 1.36 and 0.81 LSB below them at Kx = -0.5, 0 and
-+0.5 (TRIM_GAIN 156, TRIM_OFFSET 23, Cg = 1 pF), so both rows are open.
+bench's three states, by the transfer bench itself. In the CI run above, the model read 0.026 LSB
+above the transistors at Kx = +0.25, and 0.845, 0.489 and 0.171 LSB below them at Kx = -0.5, 0 and
++0.5 (TRIM_GAIN 160, TRIM_OFFSET 24, Cg = 1 pF), so both rows are met.

@@ -901,12 +901,18 @@ Model against the transistors, continued
    in T2 57.32, so the comparator's kickback in T2 moves the code by 0.06 LSB. That deck's SOUT
    after the fine autozero settled 0.88 mV above VCM, against 0.72 mV in the model of that time.
 #. +0.10 LSB on the redrawn core with the comparator and bias drawn, once the comparator's
-   threshold on the staircase counted in T2 as well (CI run on CIREF: transistors 59.813, model
-   59.913). The transfer bench's three points gave -0.575, -0.391 and -0.027 LSB at Kx = -0.5, 0
-   and +0.5, so both agreement rows are met, and the half-LSB aim is met except at Kx = -0.5, by
-   0.075 LSB. The model's code falls below the transistors' as Kx falls, that is as T2 lengthens,
-   which suggests a term of T2's slope more than a fixed latency; this was not traced further, and
-   no further attempt was made.
+   threshold on the staircase counted in T2 as well (CI run on 10ad459: transistors 59.813, model
+   59.913), and -0.575, -0.391 and -0.027 LSB at the transfer bench's three points. With the
+   comparator's port pads of the next commit (0.6 fF more wiring), the CI run on c32b4fb gave
+   +0.026 LSB (transistors 59.886, model 59.912) and -0.845, -0.489 and -0.171 LSB: the
+   transistors' fractional codes moved by up to 0.27 LSB and the model's by 0.003 LSB. Both
+   agreement rows are met; the half-LSB aim is met at Kx = +0.25, 0 and +0.5 and missed at
+   Kx = -0.5. The model's code falls below the transistors' as Kx falls, that is as T2 lengthens, which
+   suggests a term of T2's slope more than a fixed latency; this was not traced further, and no
+   further attempt was made. That a fraction of a femtofarad at the comparator's ports moves a
+   transistor conversion by a quarter of an LSB was not traced either; the fine autozero ends on a
+   staircase of steps that are themselves a fraction of an LSB, and which step it ends on can
+   change with such a load.
 
 The autozero deck runs the front end through the fine autozero from 1 mV below the comparator's
 threshold, with FINE held high, and reads how long after SOUT's staircase crosses the threshold the
@@ -1025,15 +1031,17 @@ faults 491 s) and 216.5 CPU-minutes of user time, all rows met. The faults ran a
 check, two model bench runs at a time, each with its block decks one after another. On 801bb53 the
 model bench ran its decks three side by side and a trimmed bench its points all at once, and the
 comparator deck timed the pulse at 0.1 ns steps: the faults took 204 s, but the spec checks 1832 s,
-and the run 2074 s and 243.6 CPU-minutes of user time, over the 240 that CI may take. With more runs
-than cores for much of the spec checks, the same conversions took about an eighth more CPU time. A
-bench now starts a run beside its first only while the ngspice runs on the machine, its own
-included, are fewer than the cores.
+and the run 2074 s and 243.6 CPU-minutes of user time, over the 240 that CI may take, with more
+ngspice runs than cores for much of the spec checks. The run on f1093d1 had also had up to 12 runs on
+the 8 cores, and two runs of one deck alone differed by 10% (below), so how much of the 27 minutes
+more came from the load was not settled. A bench now starts a run beside its first only while the
+ngspice runs on the machine, its own included, are fewer than the cores.
 
 With that rule the CI run on c652f91 took 2172 s (spec checks 1939 s, faults 188 s) and 224.9
 CPU-minutes of user time, with the same figures as on 801bb53; on 10ad459, where a bench's second run
 first waits a few seconds so that benches started together count each other, it took 2240 s and
-222.4 CPU-minutes, again with the same figures. The aim of 30 minutes on 8 cores is not met. Its floor is the CPU time over the
+222.4 CPU-minutes, again with the same figures. On c32b4fb, with the comparator's port pads, it took
+2035 s and 215.7 CPU-minutes. The aim of 30 minutes on 8 cores is not met. Its floor is the CPU time over the
 cores, about 28 minutes, and the chains of conversions that depend on each other: the trim bench at
 each corner converts its eight readings and then its check, and the transfer bench its eight
 readings and then its three points, each reading 2.5 to 4 CPU-minutes.
@@ -1044,7 +1052,8 @@ core, comparator and bias, for 13.4 us, and 177 s for 14.2 us with the comparato
 schematics (a scratch copy of the configuration without their layout keys; code 53 and fractional
 code 58.376, against 52 and 59.813). Drawing the comparator and the bias changed a conversion's CPU
 time by less than the 10% by which two runs of the same deck differed. A trim reading at
-TRIM_GAIN 188 and Kx = -0.5 took 240 s alone, as its T1 and T2 are longer. ``make convert`` on a clean clone of 10ad459 with an
-empty HOME, alone on the machine, printed code 52 after 3 min 11 s, with 188 s of user time, the layout and
-logic builds included.
+TRIM_GAIN 188 and Kx = -0.5 took 240 s alone, as its T1 and T2 are longer. ``make convert`` on a
+clean clone with an empty HOME, alone on the machine, printed code 52 after 3 min 11 s with 188 s of
+user time on 10ad459, and code 53 after 2 min 57 s with 175 s on c32b4fb, the layout and logic
+builds included.
 

@@ -291,7 +291,7 @@ bias drawn as well.
        ngspice on two threads, the second spinning; every simulation now keeps to one, signoff
        runs a check on each core, and the trim's readings and the model's block runs go side by
        side while a core is free. No row, corner, seed or reading was dropped. CI still takes
-       about 36 minutes on 8 cores against the aim of 30 (design notes).
+       34 to 37 minutes on 8 cores against the aim of 30 (design notes).
      - CI's logged wall and CPU time (README).
    * - 30
      - The crossing record was made before the S2 well, S4 dummy and layout changes, on a

@@ -126,8 +126,9 @@ def run_all(jobs, workers=None):
 
     signoff hands each command bench one core and runs as many benches as it has cores. A bench
     always has one run going, and starts another beside it only while fewer ngspice runs than cores
-    are running on the machine, because a machine with more runs than cores took about an eighth
-    more CPU time for the same runs (design notes). Runs by hand outside signoff can set IMPCDC_JOBS.
+    are running on the machine, so that the machine is not loaded past its cores (a CI run with more
+    runs than cores took more CPU time, design notes). Runs by hand outside signoff can set
+    IMPCDC_JOBS.
     """
     workers = max(1, workers or side_by_side())
     if workers == 1:

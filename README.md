@@ -80,8 +80,8 @@ transfer bench also prints the model's fractional codes beside its three transis
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit CIREF with an
-empty HOME, CIWALL s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. Every
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit c32b4fb with an
+empty HOME, 2035 s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. Every
 configuration ended SIGNOFF PASS, signoff/pending holds no row, and all four planted faults were
 caught. Each figure is the worst over the corners where its row runs. Every bench that holds the
 integrator core, the comparator or the bias simulates their extracted netlists; the benches of the
@@ -93,22 +93,22 @@ simulate them. Model rows come from the model on block simulations of that run.
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | error_after_trim | -2 to +2 LSB | 1 LSB (code 129 at Kx = +0.5 after the trim at 27 C and 1.8 V, TRIM_GAIN 94, TRIM_OFFSET 21) | ff_hot |
-| transfer_typical | -2 to +2 LSB | 0 LSB (codes -128, 0, +128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 160, TRIM_OFFSET 24) | tt |
-| transfer_bend (own) | -0.5 to +0.5 LSB | -0.362 LSB (fractional codes to the comparator's trip -121.31, 6.86, 134.67; -1.056 LSB counted to VCM) | tt |
+| transfer_typical | -2 to +2 LSB | 1 LSB (codes -128, 1, 128 at Kx = -0.5, 0, +0.5, Cg = 1 pF, TRIM_GAIN 160, TRIM_OFFSET 24) | tt |
+| transfer_bend (own) | -0.5 to +0.5 LSB | -0.421 LSB (fractional codes to the comparator's trip -121.22, 6.97, 134.75; -0.838 LSB counted to VCM) | tt |
 | error_after_trim_model | -2 to +2 LSB | 1.000 LSB (model, -0.906 to +1.000 over five supply and temperature conditions, Cg = 0 and 1 pF) | ss_cold |
 | residual_offset | -0.75 to +0.75 LSB in 20 seeds | 0.391 LSB (model) | tt, sample 8 |
 | offset_before_trim (stretch) | reported | -12.16 to +20.77 LSB (model, TRIM_GAIN 64, TRIM_OFFSET 0) | tt |
 | inl (stretch) | at most 0.5 LSB | 0.202 LSB (model) | ff_hot |
 | mismatch_error_extremes (own) | -2 to +2 LSB in 20 seeds | 1.156 LSB (model, -0.906 to +1.156) | tt, sample 3 |
-| model_agreement | -1 to +1 LSB | +0.101 LSB (model 59.913, transistors 59.813) | tt |
-| model_agreement_states (own) | -1 to +1 LSB | -0.575, -0.391, -0.027 LSB at Kx = -0.5, 0, +0.5 | tt |
+| model_agreement | -1 to +1 LSB | +0.026 LSB (model 59.912, transistors 59.886) | tt |
+| model_agreement_states (own) | -1 to +1 LSB | -0.845, -0.489, -0.171 LSB at Kx = -0.5, 0, +0.5 | tt |
 | noise | at most 0.4 LSB | 0.233 LSB rms, an estimate from .noise | ff_hot |
 | phase_margin | at least 60 deg | 72.0 deg | ss_cold |
 | core_phase_margin (drawn core alone) | at least 60 deg | 72.0 deg | ss_cold |
 | comparator_noise (drawn comparator alone) | at most 0.4 LSB | 0.172 LSB rms | ff_hot |
 | startup, bias_startup (drawn bias alone) | at most 5 us | 0 us after the 100 us ramp reaches 95% | all |
-| conversion_time | at most 25 us | 20.70 us (20.58 us at tt) | ff_hot |
-| supply_current | at most 220 uA | 203.7 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
+| conversion_time | at most 25 us | 20.70 us (20.61 us at tt) | ff_hot |
+| supply_current | at most 220 uA | 203.4 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
 | logic_bench | 0 failures | 0 | |
 | flow_slack | at least 0 ns | 0.128 ns, removal of the internal reset | fast corner |
 | flow_violations | at most 0 | 0 routing DRC and antenna violations | |
@@ -117,7 +117,7 @@ simulate them. Model rows come from the model on block simulations of that run.
 | ota_gain, ota_psrr (own) | at least 80 dB, 75 dB | 90.5 dB, 107.0 dB (OTA schematic) | ff_hot |
 | preamp_headroom (own) | at least 50 mV | 137.6 mV; 156.3 mV at tt, -40 C, 1.62 V | ss_cold |
 | preamp_gain (own) | at least 10 | 12.9 | ff_hot |
-| plate_settling (own) | at most 25 uV | 0.338 uV | ss_cold |
+| plate_settling (own) | at most 25 uV | 0.337 uV | ss_cold |
 | autozero_mismatch_errors, autozero_directions (own) | ERR 0 in every sample; share up 0.25 to 0.75 | ERR 0 in 4 of 4 samples; 2 of 4 ramped up | tt |
 | ota_offset_drift (own) | at most 60 uV in each of 20 seeds | 25.1 uV (schematic) | tt, sample 5 |
 | autozero_reach (own) | at most 64 clocks in each of 20 seeds | 15.3 clocks | tt, sample 12 |
@@ -125,7 +125,7 @@ simulate them. Model rows come from the model on block simulations of that run.
 
 The drawn core measures 29,152 um2 with 1,718 fF of extracted wiring and passes DRC in KLayout and
 Magic and LVS with 97 devices and 14 ports (`signoff run signoff/cdc_intcore.toml`). The drawn
-comparator measures 25,404 um2 with 824 fF of wiring, 84 devices and 9 ports (`signoff run
+comparator measures 25,404 um2 with 825 fF of wiring, 84 devices and 9 ports (`signoff run
 signoff/cdc_comp.toml`), and the drawn bias 2,118 um2 with 192 fF, 10 devices and 4 ports (`signoff
 run signoff/cdc_bias.toml`), both clean in the same checks. Their pictures are
 doc/cdc_intcore_layout.png, doc/cdc_comp_layout.png and doc/cdc_bias_layout.png.
@@ -172,8 +172,8 @@ sign-off command `signoff`, which judges the benches against the specification's
 blocks' DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items in signoff/pending.
 
-The CI run of the Results section took CIWALL s of wall time on 8 cores and CIUSER CPU-minutes of
-user time (CISYS of system time), as `.ci/run` prints at its end. signoff runs as many checks side by
+The CI run of the Results section took 2035 s of wall time on 8 cores and 215.7 CPU-minutes of
+user time (4.1 of system time), as `.ci/run` prints at its end. signoff runs as many checks side by
 side as the machine has cores (`SIGNOFF_JOBS` in the Makefile), every ngspice run keeps to one thread,
 and only the production trim's readings, the model bench's block runs and a trimmed bench's points
 start a second ngspice run of their own, and only while the machine has fewer ngspice runs than
@@ -185,8 +185,9 @@ time of a conversion and CI's CPU time).
 
 One conversion at tt (Kx = +0.25, 13.4 us, on the extracted core, comparator and bias) took 153 and
 169 s of CPU time in two runs of `signoff sim signoff/impcdc.toml demo --corner tt --samples 0`
-alone on the machine. `make convert` on a clean clone with an empty HOME printed code 52 after
-3 min 11 s, with 188 s of user time, the layout and logic builds included. A single ngspice run has
+alone on the machine (on 10ad459, code 52). `make convert` on a clean clone of c32b4fb with an
+empty HOME printed code 53 after 2 min 57 s, with 175 s of user time, the layout and logic builds
+included. A single ngspice run has
 no time limit of its own, and each converting bench allows 150 to 180 minutes.
 
 ## Files

@@ -962,7 +962,8 @@ had no figure at that corner, and the planted fault on S4's dummy was judged to 
 because its row failed without it. The autozero deck ran FINE for 0.5 us, a length cut for CI's time
 and tried at tt only. In that condition SOUT's staircase started 1.49 mV below VCM, crossed VCM
 273 ns after FINE rose, and the extracted comparator first read high 309 ns later, with SOUT 2.0 mV
-above VCM (a scratch copy of that deck run for 2 us); at tt and 27 C the same latency is 66.5 ns.
+above VCM (a scratch copy of that deck run for 2 us); at tt and 27 C, on the first core layout, that
+latency had been 66.5 ns.
 The deck now stops once CMP has risen to 90% of VDDD after FINE, with 2 us as a time-out only.
 
 After the fix the model bench at ff_hot gives errors after trim of -0.375 to +0.344 LSB (``signoff
@@ -1047,7 +1048,7 @@ each corner converts its eight readings and then its check, and the transfer ben
 readings and then its three points, each reading 2.5 to 4 CPU-minutes.
 
 One conversion at tt (``signoff sim signoff/impcdc.toml demo --corner tt --samples 0``, alone on
-the machine, the conversion deck of 10ad459) took 153 and 169 s of CPU in two runs on the extracted
+the machine, before the comparator's port pads of c32b4fb) took 153 and 169 s of CPU in two runs on the extracted
 core, comparator and bias, for 13.4 us, and 177 s for 14.2 us with the comparator and bias as
 schematics (a scratch copy of the configuration without their layout keys; code 53 and fractional
 code 58.376, against 52 and 59.813). Drawing the comparator and the bias changed a conversion's CPU

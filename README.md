@@ -185,10 +185,10 @@ time of a conversion and CI's CPU time).
 
 One conversion at tt (Kx = +0.25, 13.4 us, on the extracted core, comparator and bias) took 153 and
 169 s of CPU time in two runs of `signoff sim signoff/impcdc.toml demo --corner tt --samples 0`
-alone on the machine (on 10ad459, code 52). `make convert` on a clean clone of c32b4fb with an
-empty HOME printed code 53 after 2 min 57 s, with 175 s of user time, the layout and logic builds
-included. A single ngspice run has
-no time limit of its own, and each converting bench allows 150 to 180 minutes.
+alone on the machine, before the comparator's port pads of c32b4fb (code 52). `make convert` on a
+clean clone of c32b4fb with an empty HOME printed code 53 after 2 min 57 s, with 175 s of user time,
+the layout and logic builds included. A single ngspice run has no time limit of its own, and each
+converting bench allows 150 to 180 minutes.
 
 ## Files
 

@@ -1042,7 +1042,8 @@ With that rule the CI run on c652f91 took 2172 s (spec checks 1939 s, faults 188
 CPU-minutes of user time, with the same figures as on 801bb53; on 10ad459, where a bench's second run
 first waits a few seconds so that benches started together count each other, it took 2240 s and
 222.4 CPU-minutes, again with the same figures. On c32b4fb, with the comparator's port pads, it took
-2035 s and 215.7 CPU-minutes. The aim of 30 minutes on 8 cores is not met. Its floor is the CPU time over the
+2035 s and 215.7 CPU-minutes, and on 8eca315, whose code differs from c32b4fb only in comments,
+2019 s and 210.4 CPU-minutes with the same figures, every configuration SIGNOFF PASS. The aim of 30 minutes on 8 cores is not met. Its floor is the CPU time over the
 cores, about 28 minutes, and the chains of conversions that depend on each other: the trim bench at
 each corner converts its eight readings and then its check, and the transfer bench its eight
 readings and then its three points, each reading 2.5 to 4 CPU-minutes.

@@ -13,8 +13,8 @@ LINEARITY = [step / 64 for step in range(-32, 33)]
 SEED = 20261224
 
 noise = blocks.noise(*TRIM)
-# The block runs go three side by side: a planted fault's run of this bench at each corner comes
-# after every other check, when the machine has cores to spare.
+# The block runs go up to three side by side while the machine has a core free: a planted fault's
+# run of this bench at each corner comes after every other check, when cores are spare.
 found = blocks.simulate([TRIM, *EXTREMES], workers=3)
 for parameters in found:
     print(f"# {parameters}")

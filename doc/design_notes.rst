@@ -1033,8 +1033,8 @@ check, two model bench runs at a time, each with its block decks one after anoth
 model bench ran its decks three side by side and a trimmed bench its points all at once, and the
 comparator deck timed the pulse at 0.1 ns steps: the faults took 204 s, but the spec checks 1832 s,
 and the run 2074 s and 243.6 CPU-minutes of user time, over the 240 that CI may take, with more
-ngspice runs than cores for much of the spec checks. The run on f1093d1 had also had up to 12 runs on
-the 8 cores, and two runs of one deck alone differed by 10% (below), so how much of the 27 minutes
+ngspice runs than cores for much of the spec checks. The run on f1093d1 had also run with a load average of
+up to 12 on the 8 cores, and two runs of one deck alone differed by 10% (below), so how much of the 27 minutes
 more came from the load was not settled. A bench now starts a run beside its first only while the
 ngspice runs on the machine, its own included, are fewer than the cores.
 

@@ -15,7 +15,8 @@ REPEATS = 8
 TRIM_TEMP = 27
 TRIM_VDD = 1.8
 # The readings are the longest chain of conversions in CI (the trim bench at each corner, the transfer
-# bench at tt), so they run two side by side, or as many as IMPCDC_JOBS allows if that is more.
+# bench at tt), so they run up to two side by side while the machine has a core free, or as many as
+# IMPCDC_JOBS allows if that is more.
 READ_JOBS = 2
 
 

@@ -68,7 +68,7 @@ $(RTL_BUILD)/%.gates.vvp: tests/rtl/%.sv $(RTL_BUILD)/cdc_ctrl.syn.v $(TEST_MODE
 rtl-test: $(foreach test,$(RTL_TESTS),$(RTL_BUILD)/$(test).rtl.vvp $(RTL_BUILD)/$(test).gates.vvp)
 	@for image in $^; do echo "$$image"; vvp -n $$image || exit 1; done
 
-logic-power:
+logic-power: flow
 	python3 scripts/logic_power.py
 
 # the kit's OpenROAD flow on the logic, into build/flow

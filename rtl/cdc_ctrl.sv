@@ -176,26 +176,38 @@ module cdc_ctrl (
             endcase
     end
 
+    // clock gates
+    // The result, code and switch-control registers change on a few edges of a conversion, so each
+    // group is clocked only on those edges. Their clock pins drew about a quarter of the logic's power.
+    logic capture_clock, report_clock, phase_clock;
+
+    cdc_clock_gate capture_gate (.CLK, .ENABLE(next_state == REPORT && state != REPORT), .GCLK(capture_clock));
+    cdc_clock_gate report_gate (.CLK, .ENABLE(state == REPORT), .GCLK(report_clock));
+    cdc_clock_gate phase_gate (.CLK, .ENABLE(next_state != state), .GCLK(phase_clock));
+
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
-            state       <= IDLE;
-            count       <= '0;
-            coarse_down <= 1'b0;
+            state <= IDLE;
+            count <= '0;
         end else begin
-            state       <= next_state;
-            count       <= next_state == state && state != IDLE ? count + 10'd1 : '0;
-            coarse_down <= next_down;
+            state <= next_state;
+            count <= next_state == state && state != IDLE ? count + 10'd1 : '0;
         end
+
+    // next_down differs from coarse_down only as WAKE ends
+    always_ff @(posedge phase_clock or negedge reset_n)
+        if (!reset_n) coarse_down <= 1'b0;
+        else          coarse_down <= next_down;
 
     // result
     logic [9:0] n2;
     logic       failed;
 
-    always_ff @(posedge CLK or negedge reset_n)
+    always_ff @(posedge capture_clock or negedge reset_n)
         if (!reset_n) begin
             n2     <= '0;
             failed <= 1'b0;
-        end else if (next_state == REPORT && state != REPORT) begin
+        end else begin
             n2     <= abort ? N2_MAX : n2_found;
             failed <= abort || n2_found == N2_MAX;
         end
@@ -208,18 +220,18 @@ module cdc_ctrl (
     assign saturated  = difference > 11'sd255 || difference < -11'sd256;
     assign limited    = difference > 11'sd255 ? 9'h0ff : difference < -11'sd256 ? 9'h100 : difference[8:0];
 
-    always_ff @(posedge CLK or negedge reset_n)
+    always_ff @(posedge report_clock or negedge reset_n)
         if (!reset_n) begin
             CODE <= '0;
-            DONE <= 1'b0;
             ERR  <= 1'b0;
         end else begin
-            DONE <= state == REPORT;
-            if (state == REPORT) begin
-                CODE <= limited;
-                ERR  <= failed || saturated || n2 < N2_MIN;
-            end
+            CODE <= limited;
+            ERR  <= failed || saturated || n2 < N2_MIN;
         end
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) DONE <= 1'b0;
+        else          DONE <= state == REPORT;
 
     // switch controls
     logic       refp_q, refn_q, fine_q;
@@ -241,7 +253,8 @@ module cdc_ctrl (
             default:               drive = 7'b0_0_0_1_1_0_0;
         endcase
 
-    always_ff @(posedge CLK or negedge reset_n)
+    // drive follows next_state and next_down, which change only as the phase does
+    always_ff @(posedge phase_clock or negedge reset_n)
         if (!reset_n)
             {refp_q, refn_q, fine_q, S2ON, S3ON, S4SVG, DBLEN} <= 7'b0_0_0_1_1_0_0;
         else
@@ -266,5 +279,26 @@ module cdc_ctrl (
     assign REFP = refp_q || t1_tail;
     assign REFN = refn_q;
     assign FINE = fine_q && !fine_cut;
+
+endmodule
+
+
+// Integrated clock gate: the kit's latch and AND cell in the layout, the same behaviour in simulation.
+module cdc_clock_gate (
+    input  logic CLK,
+    input  logic ENABLE,
+    output logic GCLK
+);
+
+`ifdef SYNTHESIS
+    sky130_fd_sc_hd__dlclkp_1 icg (.CLK, .GATE(ENABLE), .GCLK);
+`else
+    logic enabled;
+
+    always_latch
+        if (!CLK) enabled = ENABLE;
+
+    assign GCLK = CLK && enabled;
+`endif
 
 endmodule

@@ -1,7 +1,9 @@
 set library $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 set build [expr {[info exists ::env(SYNTH_BUILD)] ? $::env(SYNTH_BUILD) : "build/rtl"}]
 
-yosys read_slang rtl/cdc_ctrl.sv --top cdc_ctrl
+# the clock gates instantiate the kit's cell, known from its Liberty
+yosys read_liberty -lib $library
+yosys read_slang -D SYNTHESIS rtl/cdc_ctrl.sv --top cdc_ctrl
 yosys synth -top cdc_ctrl -flatten
 
 # mapping

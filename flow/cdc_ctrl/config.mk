@@ -19,3 +19,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(PROJECT_ROOT)/flow/cdc_ctrl/post_cts.tcl
 export CDC_CTRL_SDC = $(SDC_FILE)
+
+# Left to itself, CTS built the tree of five clkbuf_16 for 50 sinks, and the tree drew 44% of the
+# logic's power.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4

@@ -196,7 +196,7 @@ clock. CODE and ERR hold until the next REPORT, and RST_N clears all three.
 Electrical characteristics
 --------------------------
 
-Every figure comes from one whole CI run (``.ci/run`` on a clean clone of commit c32b4fb, 2035 s), as
+Every figure comes from one whole CI run (``.ci/run`` on a clean clone of commit 1a7745c, 6122 s), as
 recorded in the Results section of the project overview. Each figure is the worst over the corners where its row runs (tt at 27 C
 and 1.8 V, ss_cold at -40 C and 1.62 V with high R and C, ff_hot at 85 C and 1.98 V with low R and
 C). The Source column reads "extracted blocks" where the bench simulates the extracted integrator
@@ -269,7 +269,8 @@ where a bench holds one alone, and reads "schematic" where every block is a sche
      - CI run, conversion bench
    * - supply_current
      - at most 220 uA
-     - 203.4 uA while converting, logic included
+     - 196.67 uA while converting, logic included as its routed layout with the clock tree and
+       wiring (156.42 uA analog, 0.22 uA interface cells, 40.03 uA logic)
      - tt
      - extracted blocks
      - CI run, current bench
@@ -358,7 +359,7 @@ where a bench holds one alone, and reads "schematic" where every block is a sche
      - extracted blocks
      - CI run, conversion bench
 
-The logic's flow rows are met in the same run: the worst slack is 0.128 ns (hold at the fast corner)
+The logic's flow rows are met in the same run: the worst slack is 0.107 ns (hold at the fast corner)
 and the routed layout has no routing or antenna violation.
 
 The model rows come from the model bench at each corner, the mismatch bench (20 samples at tt) and

@@ -1059,3 +1059,49 @@ clean clone with an empty HOME, alone on the machine, printed code 52 after 3 mi
 user time on 10ad459, and code 53 after 2 min 57 s with 175 s on c32b4fb, the layout and logic
 builds included.
 
+
+Supply current with the routed logic
+------------------------------------
+
+The current bench first took the logic's power from the synthesised netlist, which has no clock
+tree and no wiring, and gave 203.4 uA in the CI run on c32b4fb. The logic that ships is the routed layout of ``make flow``,
+so the bench now runs that flow beside its conversion, replays the conversion's inputs on the routed
+netlist in Icarus, and reads the power in OpenROAD from the routed database, its SPEF and that
+activity. On d816ee9, with the logic unchanged, it gave 234.15 uA against the limit of 220 uA
+(``signoff sim signoff/impcdc.toml current --corner tt``, extracted blocks): 156.42 uA analog,
+0.22 uA in the kit's interface cells and 77.51 uA (139.5 uW) of routed logic.
+
+Without a buffer list, CTS built the clock tree of five clkbuf_16, which drew 61 uW, and the
+clock pins of the 50 flops drew another 66 uW (``scripts/logic_power.py --kx 0.25`` on that commit's
+routed layout). Yet 29 of those flops change on only a few edges of a conversion: the result registers as T2 ends, CODE and ERR in REPORT, and the switch controls and
+the coarse direction as a phase ends. Scratch copies of the project, each routed by its own flow
+and read by ``scripts/logic_power.py --kx 0.25`` on the behavioural front end, gave:
+
+==================================================  ===============
+Logic and clock tree                                Logic power, uW
+==================================================  ===============
+as on d816ee9, clkbuf_16 (CTS's own choice)         139.4
+as on d816ee9, clkbuf_2 and clkbuf_4                116.0
+three clock gates, clkbuf_16                        116.3
+three clock gates, clkbuf_2 and clkbuf_4 (kept)     71.9
+three clock gates, clkbuf_1, clkbuf_2 and clkbuf_4  71.1
+as above without CTS's dummy loads                  69.6
+==================================================  ===============
+
+Either change alone leaves about 116 uW, which puts the converter near 220 uA. With the gates
+alone, CTS builds a tree of clkbuf_16 for each of the five clock nets. Both are kept. The last two
+rows save under 3 uW more, and the last needs the flow's whole CTS argument list replaced, so
+neither is taken. The gates are sky130_fd_sc_hd__dlclkp_1 under SYNTHESIS and a latch and AND
+gate in simulation. The RTL's outputs were compared with the previous RTL's, edge for edge, over
+one conversion at each of six sensor states and three TRIM_GAIN codes (a scratch testbench that was
+not kept), and the logic bench passes on the RTL and the synthesised netlist.
+
+On 1a7745c the current bench gives 196.67 uA at tt: 156.42 uA analog, 0.22 uA in the interface
+cells and 40.03 uA (72.06 uW) of routed logic. The flow bench gives a worst slack of 0.107 ns,
+the removal of the internal reset at CODE[0] at the fast corner (0.128 ns before), and no routing or
+antenna violation (``signoff sim signoff/impcdc.toml flow --corner tt``).
+
+The CI run on 1a7745c gave the same two figures and every other row as on c32b4fb. It took 6122 s
+and 639.9 CPU-minutes, on a machine where one conversion took about three times as long as on the
+machine of the earlier runs, for the previous commit and this one alike (project overview, section
+Tools). Its current bench spent 328 s of wall time in its own flow, beside its conversion.

@@ -332,3 +332,9 @@ bias drawn as well.
      - high
      - Every target that runs a bench on a drawn block builds the layouts first.
      - ``tests/test_make.py`` (a dry run of each such target from a clean tree).
+   * - 37
+     - Counted as routed, with a clock tree of clkbuf_16, the logic took the converter to
+       234.15 uA at tt.
+     - medium
+     - Clock gates on 29 rarely changing flops, and a tree of clkbuf_2 and clkbuf_4.
+     - supply_current, with the logic from the routed layout's SPEF.

@@ -80,8 +80,8 @@ transfer bench also prints the model's fractional codes beside its three transis
 
 ## Results
 
-The figures below come from one whole CI run (`.ci/run` on a clean clone of commit c32b4fb with an
-empty HOME, 2035 s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. Every
+The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 1a7745c with an
+empty HOME, 6122 s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. Every
 configuration ended SIGNOFF PASS, signoff/pending holds no row, and all four planted faults were
 caught. Each figure is the worst over the corners where its row runs. Every bench that holds the
 integrator core, the comparator or the bias simulates their extracted netlists; the benches of the
@@ -108,9 +108,9 @@ simulate them. Model rows come from the model on block simulations of that run.
 | comparator_noise (drawn comparator alone) | at most 0.4 LSB | 0.172 LSB rms | ff_hot |
 | startup, bias_startup (drawn bias alone) | at most 5 us | 0 us after the 100 us ramp reaches 95% | all |
 | conversion_time | at most 25 us | 20.70 us (20.61 us at tt) | ff_hot |
-| supply_current | at most 220 uA | 203.4 uA, logic from OpenSTA on the synthesised netlist with the conversion's activity | tt |
+| supply_current | at most 220 uA | 196.67 uA: 156.42 uA analog, 0.22 uA in the interface cells, 40.03 uA of logic counted as its routed layout with the clock tree and wiring (OpenROAD on the flow's SPEF with the conversion's activity) | tt |
 | logic_bench | 0 failures | 0 | |
-| flow_slack | at least 0 ns | 0.128 ns, removal of the internal reset | fast corner |
+| flow_slack | at least 0 ns | 0.107 ns, removal of the internal reset | fast corner |
 | flow_violations | at most 0 | 0 routing DRC and antenna violations | |
 | reference_switch (own) | at most 1000 Ohm | 712.5 Ohm (schematic) | ss_cold |
 | ota_headroom (own) | at least 50 mV | 149.9 mV; 155.4 mV at tt, -40 C, 1.62 V (OTA schematic) | ss_cold |
@@ -130,15 +130,19 @@ signoff/cdc_comp.toml`), and the drawn bias 2,118 um2 with 192 fF, 10 devices an
 run signoff/cdc_bias.toml`), both clean in the same checks. Their pictures are
 doc/cdc_intcore_layout.png, doc/cdc_comp_layout.png and doc/cdc_bias_layout.png.
 
-The control logic is placed and routed by the kit's OpenROAD flow (`make flow`, configuration and SDC
-in flow/cdc_ctrl), which repairs timing at a slow corner (ss, -40 C, 1.60 V) and a fast one (ff, -40 C,
-1.95 V) together. The flow bench then times the routed layout at each corner alone, with a 5% derate
-and the extracted RC raised by 11% at the slow corner and lowered by 11% at the fast one, and counts
-the router's DRC violations and the antenna violations. On commit d5228a6 (`signoff sim
-signoff/impcdc.toml flow --corner tt`) the flow took 2.8 minutes on two cores and gave 459 cells in
-3,791 um2 on a die of 8,066 um2, and the CI run above gave the same slack. The worst setup slack was 0.456 ns at the slow corner, on the path
-from TRIM_GAIN to the falling-edge end of T1, and the worst hold slack 0.128 ns at the fast corner.
-No routing or antenna violation was left.
+The control logic is placed and routed by the kit's OpenROAD flow (`make flow`, configuration and
+SDC in flow/cdc_ctrl), which repairs timing at a slow corner (ss, -40 C, 1.60 V) and a fast one (ff,
+-40 C, 1.95 V) together. The flow bench then times the routed layout at each corner alone, with a 5%
+derate and the extracted RC raised by 11% at the slow corner and lowered by 11% at the fast one, and
+counts the router's DRC violations and the antenna violations. The clock tree is built of clkbuf_2
+and clkbuf_4, and the result, code and switch-control registers are clocked through three of the
+kit's clock gates (sky130_fd_sc_hd__dlclkp_1), which pass only the edges on which those registers
+can change. In the CI run above the flow bench's flow took 8.4 minutes on two cores beside the other
+checks and gave 449 cells in 3,739 um2 on a die of 7,948 um2. The worst setup slack was 0.281 ns at
+the slow corner, on the path from TRIM_GAIN to the falling-edge end of T1, and the worst hold slack
+0.107 ns at the fast corner, the removal of the internal reset at CODE. No routing or antenna
+violation was left. The current bench routes the logic by the same flow and reads its power from the
+routed layout.
 
 ## Use
 
@@ -172,22 +176,28 @@ sign-off command `signoff`, which judges the benches against the specification's
 blocks' DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed is on the list of open items in signoff/pending.
 
-The CI run of the Results section took 2035 s of wall time on 8 cores and 215.7 CPU-minutes of
-user time (4.1 of system time), as `.ci/run` prints at its end. signoff runs as many checks side by
-side as the machine has cores (`SIGNOFF_JOBS` in the Makefile), every ngspice run keeps to one thread,
-and only the production trim's readings, the model bench's block runs and a trimmed bench's points
-start a second ngspice run of their own, and only while the machine has fewer ngspice runs than
-cores. Most of the time goes into 47 transistor conversions (the trim bench's 27, the transfer
-bench's 11, and the conversion, demo, current and agreement benches). The aim of 30 minutes on 8
-cores is not met: the CPU time alone fills the 8 cores for about 28 minutes, and the trim and
-transfer benches each convert eight readings before their checks (design notes, section Simulation
-time of a conversion and CI's CPU time).
+The CI run of the Results section took 6122 s of wall time on 8 cores and 639.9 CPU-minutes of user
+time (7.7 of system time), as `.ci/run` prints at its end. On that machine one conversion at tt took
+8 min 24 s to 8 min 31 s of user time, for this commit and for cb7985a alike (below), about three
+times as long as on the machine of the earlier runs, where CI took 2035 s and 215.7 CPU-minutes on
+c32b4fb. signoff runs as many checks side by side as the machine has cores (`SIGNOFF_JOBS` in the
+Makefile), every ngspice run keeps to one thread, and only the production trim's readings, the model
+bench's block runs and a trimmed bench's points start a second ngspice run of their own, and only
+while the machine has fewer ngspice runs than cores. Most of the time goes into 47 transistor
+conversions (the trim bench's 27, the transfer bench's 11, and the conversion, demo, current and
+agreement benches), and the flow runs twice, in the flow bench and in the current bench. The aim of
+30 minutes on 8 cores is not met, nor is 180 CPU-minutes: the CPU time alone filled the 8 cores for
+about 28 minutes on the earlier machine and 80 on this one, and the trim and transfer benches each
+convert eight readings before their checks (design notes, section Simulation time of a conversion
+and CI's CPU time).
 
 One conversion at tt (Kx = +0.25, 13.4 us, on the extracted core, comparator and bias) took 153 and
 169 s of CPU time in two runs of `signoff sim signoff/impcdc.toml demo --corner tt --samples 0`
 alone on the machine, before the comparator's port pads of c32b4fb (code 52). `make convert` on a
 clean clone of c32b4fb with an empty HOME printed code 53 after 2 min 57 s, with 175 s of user time,
-the layout and logic builds included. A single ngspice run has no time limit of its own, and each
+the layout and logic builds included. On the machine of the Results section, the same demo run took
+8 min 31 s of user time on cb7985a and 8 min 24 s on 1a7745c, run side by side, with code 53 and
+fractional code 59.886 on both. A single ngspice run has no time limit of its own, and each
 converting bench allows 150 to 180 minutes.
 
 ## Files

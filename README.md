@@ -82,13 +82,15 @@ transfer bench also prints the model's fractional codes beside its three transis
 
 The figures below come from one whole CI run (`.ci/run` on a clean clone of commit 1a7745c with an
 empty HOME, 6122 s on 8 cores), whose report is build/signoff/impcdc/spec/table.md. Every
-configuration ended SIGNOFF PASS, signoff/pending holds no row, and all four planted faults were
-caught. Each figure is the worst over the corners where its row runs. Every bench that holds the
-integrator core, the comparator or the bias simulates their extracted netlists; the benches of the
-OTA alone, S1 and the offset drift stand on schematics. signoff's table reads "met on the
-schematic" for most converter rows because their benches also list cells with no layout of their
-own: the kit's interface cells, and the core's schematic children where a bench's noise decks
-simulate them. Model rows come from the model on block simulations of that run.
+configuration ended SIGNOFF PASS, signoff/pending held no row, and all four planted faults were
+caught. The list now holds one part not built yet: the joined front end cdc_afe, whose locked row
+afe_phase_margin has no configuration until it is drawn. Each figure is the worst over the corners
+where its row runs. Every bench that holds the integrator core, the comparator or the bias simulates
+their extracted netlists; the benches of the OTA alone, S1 and the offset drift stand on schematics.
+signoff's table reads "met on the schematic" for most converter rows because their benches also list
+cells with no layout of their own: the kit's interface cells, and the core's schematic children
+where a bench's noise decks simulate them. Model rows come from the model on block simulations of
+that run.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|

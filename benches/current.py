@@ -32,7 +32,7 @@ finally:
 if status:
     sys.exit(f"the flow failed (exit {status}); see {folder / 'flow_run.log'}")
 
-# logic from OpenSTA on the routed netlist and its SPEF, with this very conversion's inputs replayed
+# logic from OpenROAD on the routed layout and its SPEF, with this very conversion's inputs replayed
 stimulus = folder / "current0" / "cdc_ctrl_stimulus.txt"
 done = subprocess.run([sys.executable, str(ROOT / "scripts/logic_power.py"), "--flow", str(folder / "flow/results/sky130hd/cdc_ctrl/base"),
                        "--stimulus", str(stimulus), "--build", str(folder / "logic")],

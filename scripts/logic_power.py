@@ -16,10 +16,11 @@ VOLTS = 1.8
 CLOCK_HZ = 32e6
 
 # The routed database is read rather than 6_final.v, which leaves out the antenna diodes that the
-# SPEF connects; their pins are therefore the only ones that the VCD cannot annotate. OpenSTA gives no switching power to a net driven by a port, so the CLK port's own
-# net is added as C*V^2*f from its extracted capacitance. Outputs left open (unused half-adder sums,
-# the clock tree's dummy loads, a tie cell's spare pin) have no wire and no SPEF entry, so they are
-# counted and held against the unannotated drivers.
+# SPEF connects; their pins are therefore the only ones that the VCD cannot annotate. OpenSTA gives
+# no switching power to a net driven by a port, so the CLK port's own net is added as C*V^2*f from
+# its extracted capacitance. Outputs left open (unused half-adder sums, the clock tree's dummy
+# loads, a tie cell's spare pin) have no wire and no SPEF entry, so they are counted and held
+# against the unannotated drivers.
 POWER = """\
 read_db {odb}
 read_liberty {lib}

@@ -1101,7 +1101,6 @@ cells and 40.03 uA (72.06 uW) of routed logic. The flow bench gives a worst slac
 the removal of the internal reset at CODE[0] at the fast corner (0.128 ns before), and no routing or
 antenna violation (``signoff sim signoff/impcdc.toml flow --corner tt``).
 
-The CI run on 1a7745c gave the same two figures and every other row as on c32b4fb. It took 6122 s
-and 639.9 CPU-minutes, on a machine where one conversion took about three times as long as on the
-machine of the earlier runs, for the previous commit and this one alike (project overview, section
-Tools). Its current bench spent 328 s of wall time in its own flow, beside its conversion.
+The CI run on 1a7745c gave the same two figures and every other row as on c32b4fb (its time is in
+the project overview, section Tools). Its current bench spent 328 s of wall time in its own flow,
+beside its conversion.
